@@ -1,0 +1,24 @@
+* Break-before-make split
+
+.subckt bbm data datab oe up dnb VDDIO VSSD
+
+* Gate pull-up phase
+* The gap between the phases comes from ls_data, which raises data only after datab has fallen and the reverse. Both paths here are kept short and equal so that the gap survives.
+XPU1 upn data VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPU2 upn oe VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNU1 upn data nu1 VSSD sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNU2 nu1 oe VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Drive up
+* 18/10 drives six leg_driver inputs (43 LSB) and 63 fF of wire
+XPUO up upn VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XNUO up upn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Gate and drive dnb
+* single stage so that the pull-down path has no more delay than the pull-up path after the slower outb of ls_data
+XPD1 dnb datab VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XPD2 dnb oe VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XND1 dnb datab nd1 VSSD sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XND2 nd1 oe VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends bbm

@@ -1,0 +1,25 @@
+* Data at 50 MHz into 10 pF
+
+.include harness.spice
+.param vdd=1.8 vddio=3.3
+
+* Pad load
+cpad pad 0 10p
+
+* Enable after done, then a 50 MHz pattern
+voe oe_source 0 pwl(0 0 1750n 0 1750.5n {vdd})
+roe oe_source oe 50
+vdin din_source 0 pulse(0 {vdd} 1760n 0.5n 0.5n 9.5n 20n)
+rdin din_source din 50
+
+.save v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 1930n
+wrdata data.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
+.endc
+
+.end

@@ -1,0 +1,245 @@
+"""Known-answer, ordering and bad-input tests of the bench figures."""
+
+import pytest
+
+from zqpad import bench
+from zqpad.waveform import WaveformError, crossings, mean, read
+
+VDD = 1.8
+VDDIO = 3.3
+STEP = 0.1e-9
+
+
+def square(time, edges, high, start_high=False, ramp=0.5e-9):
+    """A signal toggling at the given edge times, with linear ramps."""
+    level = high if start_high else 0.0
+    values = []
+    for t in time:
+        value = high if start_high else 0.0
+        for edge in edges:
+            target = 0.0 if value == high else high
+            if t >= edge + ramp:
+                value = target
+            elif t > edge:
+                value = value + (target - value) * (t - edge) / ramp
+                break
+        values.append(value)
+    return values
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def grid(stop):
+    return [index * STEP for index in range(int(round(stop / STEP)) + 1)]
+
+
+def calibration_columns(done_edge, code_pu, code_pd, cal_err=0, stop=2.0e-6):
+    """A clock from 100 ns, reset released at 150 ns, done raised on the given rising edge."""
+    time = grid(stop)
+    clock_edges = [edge for n in range(1, int(stop / 100e-9) + 1) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
+    done_at = 150e-9 + 50e-9 + (done_edge - 1) * 100e-9 + 0.3e-9
+    columns = {
+        "time": time,
+        "v(vdd)": [VDD] * len(time),
+        "v(vddio)": [VDDIO] * len(time),
+        "v(clk)": square(time, clock_edges, VDD),
+        "v(rst_n)": square(time, [150e-9], VDD),
+        "v(done)": square(time, [done_at], VDD),
+        "v(cal_err)": square(time, [done_at] if cal_err else [], VDD),
+    }
+    for prefix, code in (("code_pu", code_pu), ("code_pd", code_pd)):
+        for bit in range(5):
+            columns[f"v({prefix}{bit})"] = square(time, [done_at] if code >> bit & 1 else [], VDD)
+    return columns
+
+
+# Reader
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read(tmp_path / "absent.txt")
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 one\n2e-9 1\n")
+    with pytest.raises(WaveformError):
+        read(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n2e-9 1 2\n")
+    with pytest.raises(WaveformError):
+        read(path)
+
+
+def test_missing_header_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1\n1e-9 1\n2e-9 1\n")
+    with pytest.raises(WaveformError):
+        read(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    trace = read(write_table(tmp_path / "w.txt", {"time": [0, 1e-9, 2e-9], "v(a)": [0, 1, 2]}))
+    with pytest.raises(WaveformError):
+        trace["v(b)"]
+
+
+# Crossings and averages
+
+def test_crossings_tell_rise_from_fall():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 2, 0, 2, 0]
+    assert crossings(time, values, 1, "rise") == pytest.approx([0.5, 2.5])
+    assert crossings(time, values, 1, "fall") == pytest.approx([1.5, 3.5])
+
+
+def test_mean_of_ramp():
+    assert mean([0, 10], [0, 10], 2, 4) == pytest.approx(3)
+    with pytest.raises(WaveformError):
+        mean([0, 10], [0, 10], 5, 11)
+
+
+# Calibration figures
+
+def test_done_cycles_counts_edges_from_release(tmp_path):
+    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(16, 22, 9)))
+    assert bench.done_cycles(trace) == 16
+    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(8, 22, 9)))
+    assert bench.done_cycles(trace) == 8
+
+
+def test_done_missing_prints_nothing(tmp_path):
+    columns = calibration_columns(16, 22, 9)
+    columns["v(done)"] = [0.0] * len(columns["time"])
+    trace = read(write_table(tmp_path / "cal.txt", columns))
+    assert bench.calibration(trace) == {}
+
+
+def test_codes_read_bit_order(tmp_path):
+    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(16, 0b10110, 0b00011, cal_err=1)))
+    figures = bench.calibration(trace)
+    assert figures["code_pu"] == 22
+    assert figures["code_pd"] == 3
+    assert figures["cal_err"] == 1
+
+
+def impedance_columns(current_up, current_down):
+    """Pad held at VDDIO/2, pull-up from 100 ns, pull-down from 300 ns."""
+    time = grid(500e-9)
+    current = [current_up if 100e-9 <= t < 300e-9 else current_down if t >= 300e-9 else 0.0 for t in time]
+    return {"time": time, "v(vddio)": [VDDIO] * len(time), "v(pad)": [VDDIO / 2] * len(time), "i(vpad)": current}
+
+
+def test_impedance_known_answer(tmp_path):
+    trace = read(write_table(tmp_path / "w.txt", impedance_columns(33e-3, -16.5e-3)))
+    assert bench.pull_up_ohm(trace, 100e-9) == pytest.approx(50, rel=1e-3)
+    assert bench.pull_down_ohm(trace, 300e-9) == pytest.approx(100, rel=1e-3)
+
+
+def test_impedance_wrong_sign_fails(tmp_path):
+    trace = read(write_table(tmp_path / "w.txt", impedance_columns(-33e-3, 33e-3)))
+    with pytest.raises(WaveformError):
+        bench.pull_up_ohm(trace, 100e-9)
+    with pytest.raises(WaveformError):
+        bench.pull_down_ohm(trace, 300e-9)
+
+
+# Ripple shift
+
+def test_shift_is_absolute_and_worst_of_both_runs():
+    quiet = {"code_pu": 24, "code_pd": 20}
+    assert bench.code_shift(quiet, [{"code_pu": 21, "code_pd": 20}, {"code_pu": 24, "code_pd": 22}]) == \
+        {"code_pu_shift_lsb": 3, "code_pd_shift_lsb": 2}
+    assert bench.code_shift(quiet, [{"code_pu": 24, "code_pd": 22}, {"code_pu": 21, "code_pd": 20}]) == \
+        {"code_pu_shift_lsb": 3, "code_pd_shift_lsb": 2}
+    assert bench.code_shift({"code_pu": 21, "code_pd": 22}, [{"code_pu": 24, "code_pd": 20}, {"code_pu": 21, "code_pd": 22}]) == \
+        {"code_pu_shift_lsb": 3, "code_pd_shift_lsb": 2}
+
+
+def test_shift_needs_every_run():
+    assert bench.code_shift({"code_pu": 24, "code_pd": 20}, [{}, {"code_pu": 24, "code_pd": 20}]) == {}
+
+
+# Data path
+
+def data_columns(rise_delay, fall_delay, low_level=0.0, high_level=VDDIO):
+    """din toggling at 50 MHz after done; the pad follows with the given delays."""
+    columns = calibration_columns(16, 16, 16, stop=2.0e-6)
+    time = columns["time"]
+    din_edges = [1.75e-6 + n * 10e-9 for n in range(20)]
+    columns["v(din)"] = square(time, din_edges, VDD)
+    pad_edges = [edge + 0.25e-9 + (rise_delay if n % 2 == 0 else fall_delay) - 0.25e-9 for n, edge in enumerate(din_edges)]
+    pad = square(time, pad_edges, 1.0, ramp=0.5e-9)
+    columns["v(pad)"] = [low_level + (high_level - low_level) * value for value in pad]
+    return columns
+
+
+def test_data_delay_is_worse_edge_in_both_orders(tmp_path):
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 3e-9))))
+    assert figures["delay_ns"] == pytest.approx(3.0, abs=0.02)
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(3e-9, 2e-9))))
+    assert figures["delay_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_data_duty_sign(tmp_path):
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 3e-9))))
+    assert figures["duty_pct"] == pytest.approx(55.0, abs=0.2)
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(3e-9, 2e-9))))
+    assert figures["duty_pct"] == pytest.approx(45.0, abs=0.2)
+
+
+def test_data_swing_takes_smaller_side(tmp_path):
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 2e-9, low_level=0.1 * VDDIO))))
+    assert figures["swing_pct"] == pytest.approx(90.0, abs=0.1)
+    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 2e-9, high_level=0.8 * VDDIO))))
+    assert figures["swing_pct"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_data_without_done_prints_nothing(tmp_path):
+    columns = data_columns(2e-9, 2e-9)
+    columns["v(done)"] = [0.0] * len(columns["time"])
+    assert bench.data_path(read(write_table(tmp_path / "d.txt", columns))) == {}
+
+
+# Idle current
+
+def test_idle_current_sign_and_scale(tmp_path):
+    columns = calibration_columns(16, 16, 16, stop=3.5e-6)
+    columns["i(vvddio)"] = [-0.4e-6] * len(columns["time"])
+    figures = bench.idle_current(read(write_table(tmp_path / "i.txt", columns)))
+    assert figures["iddio_ua"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_idle_window_past_run_fails(tmp_path):
+    columns = calibration_columns(16, 16, 16, stop=2.0e-6)
+    columns["i(vvddio)"] = [-0.4e-6] * len(columns["time"])
+    with pytest.raises(WaveformError):
+        bench.idle_current(read(write_table(tmp_path / "i.txt", columns)))
+
+
+# Command line
+
+def test_command_fails_on_missing_waveform(tmp_path, capsys):
+    assert bench.main(["bench", "cal", str(tmp_path)]) == 1
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    columns = calibration_columns(16, 22, 9)
+    time = columns["time"]
+    columns["v(din)"] = square(time, [1.75e-6, 1.85e-6], VDD)
+    columns["v(pad)"] = [VDDIO / 2] * len(time)
+    columns["i(vpad)"] = [33e-3 if 1.75e-6 <= t < 1.85e-6 else -33e-3 if t >= 1.85e-6 else 0.0 for t in time]
+    write_table(tmp_path / "cal.txt", columns)
+    assert bench.main(["bench", "cal", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "code_pu = 22" in printed
+    assert "done_cycles = 16" in printed
+    assert "r_pu_ohm = 50" in printed

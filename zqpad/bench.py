@@ -1,0 +1,228 @@
+"""Figures of each bench, printed as 'name = value' for signoff's post step."""
+
+import os
+import sys
+from pathlib import Path
+
+from .waveform import WaveformError, crossings, mean, read, value_at
+
+SETTLE = 50e-9
+AVERAGE = 20e-9
+CODE_READ_DELAY = 20e-9
+IDLE_START = 0.5e-6
+IDLE_LENGTH = 1.0e-6
+DATA_PERIODS = 4
+
+
+def logic_level(trace):
+    return 0.5 * max(trace["v(vdd)"])
+
+
+def first_after(times, start):
+    later = [time for time in times if time > start]
+    return later[0] if later else None
+
+
+def reset_release(trace):
+    release = crossings(trace.time, trace["v(rst_n)"], logic_level(trace), "rise")
+    if not release:
+        raise WaveformError(f"{trace.source}: rst_n never rises")
+    return release[0]
+
+
+def done_time(trace):
+    """When done first rises after reset release, or None."""
+    rises = crossings(trace.time, trace["v(done)"], logic_level(trace), "rise")
+    return first_after(rises, reset_release(trace))
+
+
+def done_cycles(trace):
+    """Rising clock edges from reset release up to and including the one that raised done."""
+    release, done = reset_release(trace), done_time(trace)
+    if done is None:
+        return None
+    edges = crossings(trace.time, trace["v(clk)"], logic_level(trace), "rise")
+    return sum(release < edge <= done for edge in edges)
+
+
+def read_bit(trace, name, when):
+    return int(value_at(trace.time, trace[f"v({name})"], when) > logic_level(trace))
+
+
+def read_code(trace, prefix, when):
+    """A 5-bit code from its pins, bit 4 first."""
+    return sum(read_bit(trace, f"{prefix}{bit}", when) << bit for bit in range(5))
+
+
+def pull_up_ohm(trace, start):
+    """(VDDIO - V(PAD)) / I averaged over the window after settling; I flows into the pad source."""
+    window = (start + SETTLE, start + SETTLE + AVERAGE)
+    current = trace["i(vpad)"]
+    if mean(trace.time, current, *window) <= 0:
+        raise WaveformError(f"{trace.source}: the pull-up sources no current into the pad")
+    ohms = [(vddio - pad) / amps if amps > 0 else float("inf")
+            for vddio, pad, amps in zip(trace["v(vddio)"], trace["v(pad)"], current)]
+    return mean(trace.time, ohms, *window)
+
+
+def pull_down_ohm(trace, start):
+    """V(PAD) / I averaged over the window after settling; I flows out of the pad source."""
+    window = (start + SETTLE, start + SETTLE + AVERAGE)
+    current = trace["i(vpad)"]
+    if mean(trace.time, current, *window) >= 0:
+        raise WaveformError(f"{trace.source}: the pull-down sinks no current from the pad")
+    ohms = [pad / -amps if amps < 0 else float("inf") for pad, amps in zip(trace["v(pad)"], current)]
+    return mean(trace.time, ohms, *window)
+
+
+def calibration(trace):
+    """Codes and done cycles of one calibration; empty where done never rose."""
+    done = done_time(trace)
+    if done is None:
+        return {}
+    when = done + CODE_READ_DELAY
+    return {
+        "code_pu": read_code(trace, "code_pu", when),
+        "code_pd": read_code(trace, "code_pd", when),
+        "cal_err": read_bit(trace, "cal_err", when),
+        "done_cycles": done_cycles(trace),
+    }
+
+
+def cal(folder):
+    trace = read(folder / "cal.txt")
+    figures = calibration(trace)
+    if not figures:
+        return {}
+    level = logic_level(trace)
+    up = first_after(crossings(trace.time, trace["v(din)"], level, "rise"), done_time(trace))
+    if up is None:
+        raise WaveformError(f"{trace.source}: din never rises after done")
+    down = first_after(crossings(trace.time, trace["v(din)"], level, "fall"), up)
+    if down is None:
+        raise WaveformError(f"{trace.source}: din never falls after the pull-up window")
+    figures["r_pu_ohm"] = pull_up_ohm(trace, up)
+    figures["r_pd_ohm"] = pull_down_ohm(trace, down)
+    del figures["cal_err"]
+    return figures
+
+
+def code_shift(quiet, disturbed):
+    """The larger absolute code change over the disturbed runs, for each half."""
+    if not quiet or not all(disturbed):
+        return {}
+    return {
+        f"code_{half}_shift_lsb": max(abs(run[f"code_{half}"] - quiet[f"code_{half}"]) for run in disturbed)
+        for half in ("pu", "pd")
+    }
+
+
+def ripple(folder):
+    quiet = calibration(read(folder / "ripple_quiet.txt"))
+    disturbed = [calibration(read(folder / f"ripple_{phase}.txt")) for phase in ("rise", "fall")]
+    figures = code_shift(quiet, disturbed)
+    if figures:
+        figures["code_pu_quiet"], figures["code_pd_quiet"] = quiet["code_pu"], quiet["code_pd"]
+    return figures
+
+
+def data_path(trace):
+    """Delay, duty cycle and swing over the last periods of the data pattern after done."""
+    done = done_time(trace)
+    if done is None:
+        return {}
+    level = logic_level(trace)
+    vddio = trace["v(vddio)"]
+    pad_level = 0.5 * vddio[-1]
+
+    din_edges = sorted([(time, "rise") for time in crossings(trace.time, trace["v(din)"], level, "rise") if time > done] +
+                       [(time, "fall") for time in crossings(trace.time, trace["v(din)"], level, "fall") if time > done])
+    pad_rises = crossings(trace.time, trace["v(pad)"], pad_level, "rise")
+    pad_falls = crossings(trace.time, trace["v(pad)"], pad_level, "fall")
+    edges = [(time, edge, first_after(pad_rises if edge == "rise" else pad_falls, time)) for time, edge in din_edges]
+    answered = [edge for edge in edges if edge[2] is not None]
+    if len(answered) < 2 * DATA_PERIODS + 1:
+        raise WaveformError(f"{trace.source}: the pad answered {len(answered)} data edges, too few for {DATA_PERIODS} periods")
+
+    last = answered[-(2 * DATA_PERIODS + 1):]
+    delays = [pad - din for din, _, pad in last[:-1]]
+
+    duties = []
+    for index in range(len(last) - 2):
+        (_, edge, first), (_, _, middle), (_, _, following) = last[index:index + 3]
+        if edge == "rise":
+            duties.append(100 * (middle - first) / (following - first))
+
+    swings = []
+    for (time, edge, _), (next_time, _, _) in zip(last, last[1:]):
+        pad = value_at(trace.time, trace["v(pad)"], next_time)
+        supply = value_at(trace.time, vddio, next_time)
+        swings.append(100 * (pad if edge == "rise" else supply - pad) / supply)
+
+    return {
+        "delay_ns": max(delays) * 1e9,
+        "duty_pct": max(duties, key=lambda duty: abs(duty - 50)),
+        "swing_pct": min(swings),
+    }
+
+
+def data(folder):
+    return data_path(read(folder / "data.txt"))
+
+
+def idle_current(trace):
+    """Mean VDDIO supply current over the idle window after done, in uA."""
+    done = done_time(trace)
+    if done is None:
+        return {}
+    start = done + IDLE_START
+    return {"iddio_ua": -mean(trace.time, trace["i(vvddio)"], start, start + IDLE_LENGTH) * 1e6}
+
+
+def idle(folder):
+    return idle_current(read(folder / "idle.txt"))
+
+
+def untrimmed(folder):
+    trace = read(folder / "untrimmed.txt")
+    level = 0.5 * max(trace["v(vddio)"])
+    up = crossings(trace.time, trace["v(up)"], level, "rise")
+    down = crossings(trace.time, trace["v(dnb)"], level, "fall")
+    if not up or not down:
+        raise WaveformError(f"{trace.source}: the pre-driver inputs never switched")
+    return {"r_pu_ohm": pull_up_ohm(trace, up[0]), "r_pd_ohm": pull_down_ohm(trace, down[0])}
+
+
+def zq_fault(folder):
+    figures = {}
+    for case in ("open", "short"):
+        result = calibration(read(folder / f"zq_{case}.txt"))
+        if result:
+            figures[f"cal_err_{case}"] = result["cal_err"]
+            figures[f"done_cycles_{case}"] = result["done_cycles"]
+    return figures
+
+
+BENCHES = {"cal": cal, "ripple": ripple, "data": data, "idle": idle, "untrimmed": untrimmed, "zq_fault": zq_fault}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m zqpad.bench {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading the {argv[1]} waveforms in {folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except WaveformError as problem:
+        print(f"zqpad: {problem}", file=sys.stderr)
+        return 1
+    if not figures:
+        print("zqpad: done never rose, so no figure is printed", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
