@@ -4,6 +4,13 @@
 .param vdd=1.8 vddio=3.3
 .param ripple=0.1 bounce=0.05
 
+* Ripple on from the start, supply falling at each strobe
+vgate_rise gate_rise 0 0
+vgate_fall gate_fall 0 1
+
+* Reset released between clock edges
+vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})
+
 * Pad held at VDDIO/2
 vpad pad 0 {vddio/2}
 
@@ -23,7 +30,7 @@ roe oe_source oe 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1950n
+tran 1n 1950n
 wrdata cal.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err) v(din) v(pad) i(vpad)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

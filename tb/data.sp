@@ -3,6 +3,11 @@
 .include harness.spice
 .param vdd=1.8 vddio=3.3
 
+* Quiet supplies, reset released between clock edges
+vgate_rise gate_rise 0 0
+vgate_fall gate_fall 0 0
+vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})
+
 * Pad load
 cpad pad 0 10p
 
@@ -18,7 +23,7 @@ rdin din_source din 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1930n
+tran 1n 1930n
 wrdata data.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
 .endc
 

@@ -3,19 +3,25 @@
 .include ../ip/legs.spice
 .include ../ip/zq_driver.spice
 
-.param ripple=0 bounce=0 ripple_delay=150n zq_ohm=200
+.param ripple=0 bounce=0 zq_ohm=200
+
+* Ripple squares
+* square_fall steps up at every falling clock edge (150 ns, then every 100 ns), so the
+* supply falls at each strobe; square_rise is half a square earlier, so the supply rises.
+vsquare_fall square_fall 0 pulse(0 1 150n 0.5n 0.5n 9.5n 20n)
+vsquare_rise square_rise 0 pulse(0 1 140n 0.5n 0.5n 9.5n 20n)
 
 * Supplies with ripple and bounce
-* Both squares step at every falling clock edge (150 ns, then every 100 ns)
-* when ripple_delay is 150n, and half a square later when it is 140n.
+* The deck sets gate_rise and gate_fall to 1 where the squares act.
 vvddio vddio 0 {vddio}
-vvdd vdd 0 pulse({vdd} {vdd-ripple} {ripple_delay} 0.5n 0.5n 9.5n 20n)
-vvssd vssd 0 pulse(0 {bounce} {ripple_delay} 0.5n 0.5n 9.5n 20n)
+bvdd vdd 0 v={vdd} - {ripple}*(v(square_rise)*v(gate_rise) + v(square_fall)*v(gate_fall))
+bvssd vssd 0 v={bounce}*(v(square_rise)*v(gate_rise) + v(square_fall)*v(gate_fall))
 
-* Clock and reset through 50 ohm
+* Clock through 50 ohm
 vclk clk_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})
+
+* Reset through 50 ohm
 rrst rst_source rst_n 50
 
 * Board resistor on ZQ

@@ -1,9 +1,19 @@
-* Calibration with the ZQ pin open or shorted
+* Calibration with the ZQ pin open, then shorted
 
 .include harness.spice
 .param vdd=1.8 vddio=3.3
+.param zq_ohm=1e9
 
-* Pad idle
+* Two calibrations, ZQ open and then shorted to VSSA
+* Icarus runs once in an ngspice process, so both share one transient.
+vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd} 1800n {vdd} 1800.5n 0 1875n 0 1875.5n {vdd})
+vshort short 0 pwl(0 0 1810n 0 1811n 1)
+szq zq 0 short 0 zq_short
+.model zq_short sw vt=0.5 vh=0.1 ron=0.01 roff=1e9
+
+* Quiet supplies, pad idle
+vgate_rise gate_rise 0 0
+vgate_fall gate_fall 0 0
 cpad pad 0 10p
 vdin din 0 0
 voe oe 0 0
@@ -16,20 +26,8 @@ voe oe 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Leave ZQ open
-alterparam zq_ohm=1e9
-reset
-tran 0.5n 1750n
-wrdata zq_open.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
-+ v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
-+ v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)
-
-* Short ZQ to VSSA
-alterparam zq_ohm=0.01
-reset
-tran 0.5n 1750n
-wrdata zq_short.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
+tran 1n 3550n
+wrdata zq_fault.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)
 .endc

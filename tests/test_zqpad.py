@@ -243,3 +243,66 @@ def test_command_prints_figures(tmp_path, capsys):
     assert "code_pu = 22" in printed
     assert "done_cycles = 16" in printed
     assert "r_pu_ohm = 50" in printed
+
+
+# Calibrations sharing one transient
+
+def segmented_columns(done_edges, codes_pu):
+    """Three calibrations released at 175, 1875 and 3575 ns; done raised on the given edges."""
+    stop = 5.25e-6
+    time = grid(stop)
+    clock_edges = [edge for n in range(1, int(stop / 100e-9) + 1) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
+    releases = [175e-9, 1875e-9, 3575e-9]
+    asserts = [1800e-9, 3500e-9]
+    reset_edges = sorted(releases + asserts)
+    done_edges_times, code_edges = [], {bit: [] for bit in range(5)}
+    for index, (release, edge_count, code) in enumerate(zip(releases, done_edges, codes_pu)):
+        end = asserts[index] if index < len(asserts) else stop
+        if edge_count is None:
+            continue
+        rise = release + 25e-9 + (edge_count - 1) * 100e-9 + 0.3e-9
+        if rise > end:
+            continue
+        done_edges_times += [rise] + ([end] if end < stop else [])
+        for bit in range(5):
+            if code >> bit & 1:
+                code_edges[bit] += [rise] + ([end] if end < stop else [])
+    columns = {
+        "time": time,
+        "v(vdd)": [VDD] * len(time),
+        "v(clk)": square(time, clock_edges, VDD),
+        "v(rst_n)": square(time, reset_edges, VDD),
+        "v(done)": square(time, done_edges_times, VDD),
+        "v(cal_err)": [0.0] * len(time),
+    }
+    for bit in range(5):
+        columns[f"v(code_pu{bit})"] = square(time, code_edges[bit], VDD)
+        columns[f"v(code_pd{bit})"] = [0.0] * len(time)
+    return columns
+
+
+def test_calibrations_are_read_one_per_release(tmp_path):
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, 16, 12], [24, 21, 25])))
+    results = bench.calibrations(trace, 3)
+    assert [result["code_pu"] for result in results] == [24, 21, 25]
+    assert [result["done_cycles"] for result in results] == [16, 16, 12]
+
+
+def test_calibration_without_done_is_empty(tmp_path):
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, None, 16], [24, 21, 25])))
+    results = bench.calibrations(trace, 3)
+    assert results[1] == {}
+    assert results[2]["code_pu"] == 25
+
+
+def test_calibration_count_must_match(tmp_path):
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, 16, 16], [24, 21, 25])))
+    with pytest.raises(WaveformError):
+        bench.calibrations(trace, 2)
+
+
+def test_ripple_figures_from_three_runs(tmp_path):
+    write_table(tmp_path / "ripple.txt", segmented_columns([16, 16, 16], [24, 21, 25]))
+    figures = bench.ripple(tmp_path)
+    assert figures["code_pu_shift_lsb"] == 3
+    assert figures["code_pd_shift_lsb"] == 0

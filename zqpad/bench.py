@@ -31,18 +31,20 @@ def reset_release(trace):
 
 
 def done_time(trace):
-    """When done first rises after reset release, or None."""
+    """When done first rises after the first reset release, or None."""
     rises = crossings(trace.time, trace["v(done)"], logic_level(trace), "rise")
     return first_after(rises, reset_release(trace))
 
 
-def done_cycles(trace):
-    """Rising clock edges from reset release up to and including the one that raised done."""
-    release, done = reset_release(trace), done_time(trace)
-    if done is None:
-        return None
+def cycles_between(trace, release, done):
+    """Rising clock edges after release up to and including the one that raised done."""
     edges = crossings(trace.time, trace["v(clk)"], logic_level(trace), "rise")
     return sum(release < edge <= done for edge in edges)
+
+
+def done_cycles(trace):
+    done = done_time(trace)
+    return None if done is None else cycles_between(trace, reset_release(trace), done)
 
 
 def read_bit(trace, name, when):
@@ -75,18 +77,38 @@ def pull_down_ohm(trace, start):
     return mean(trace.time, ohms, *window)
 
 
+def calibrations(trace, count):
+    """Codes and done cycles of each calibration, one for each release of rst_n.
+
+    A calibration whose done never rose before rst_n fell again gives an empty result.
+    """
+    level = logic_level(trace)
+    releases = crossings(trace.time, trace["v(rst_n)"], level, "rise")
+    if len(releases) != count:
+        raise WaveformError(f"{trace.source}: rst_n was released {len(releases)} times, not {count}")
+    asserts = crossings(trace.time, trace["v(rst_n)"], level, "fall")
+    dones = crossings(trace.time, trace["v(done)"], level, "rise")
+
+    results = []
+    for release in releases:
+        end = first_after(asserts, release) or trace.time[-1]
+        done = first_after(dones, release)
+        when = None if done is None else done + CODE_READ_DELAY
+        if when is None or when > end:
+            results.append({})
+            continue
+        results.append({
+            "code_pu": read_code(trace, "code_pu", when),
+            "code_pd": read_code(trace, "code_pd", when),
+            "cal_err": read_bit(trace, "cal_err", when),
+            "done_cycles": cycles_between(trace, release, done),
+        })
+    return results
+
+
 def calibration(trace):
-    """Codes and done cycles of one calibration; empty where done never rose."""
-    done = done_time(trace)
-    if done is None:
-        return {}
-    when = done + CODE_READ_DELAY
-    return {
-        "code_pu": read_code(trace, "code_pu", when),
-        "code_pd": read_code(trace, "code_pd", when),
-        "cal_err": read_bit(trace, "cal_err", when),
-        "done_cycles": done_cycles(trace),
-    }
+    """The one calibration of a trace; empty where done never rose."""
+    return calibrations(trace, 1)[0]
 
 
 def cal(folder):
@@ -118,9 +140,8 @@ def code_shift(quiet, disturbed):
 
 
 def ripple(folder):
-    quiet = calibration(read(folder / "ripple_quiet.txt"))
-    disturbed = [calibration(read(folder / f"ripple_{phase}.txt")) for phase in ("rise", "fall")]
-    figures = code_shift(quiet, disturbed)
+    quiet, rise, fall = calibrations(read(folder / "ripple.txt"), 3)
+    figures = code_shift(quiet, [rise, fall])
     if figures:
         figures["code_pu_quiet"], figures["code_pd_quiet"] = quiet["code_pu"], quiet["code_pd"]
     return figures
@@ -195,8 +216,7 @@ def untrimmed(folder):
 
 def zq_fault(folder):
     figures = {}
-    for case in ("open", "short"):
-        result = calibration(read(folder / f"zq_{case}.txt"))
+    for case, result in zip(("open", "short"), calibrations(read(folder / "zq_fault.txt"), 2)):
         if result:
             figures[f"cal_err_{case}"] = result["cal_err"]
             figures[f"done_cycles_{case}"] = result["done_cycles"]
