@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first circuit was brought up, with its
-cause and the fix that is in the design now. Figures are from the schematic.
+cause and the fix that is in the design now. Figures are from the schematic, most of them from block testbenches that
+were run outside the repository while each block was sized.
 
 Break-before-make with an interlock was too slow
 ------------------------------------------------
@@ -47,8 +48,8 @@ The preamplifier output has a time constant of about 12 ns, so several
 millivolts of the previous cycle's swing were still on the 74 kohm loads at
 the next strobe, which flipped decisions on 2 mV inputs. A PMOS in the latch now
 shorts ``inp`` to ``inn`` from the decision until the next rising clock edge.
-At the ss corners a 2 mV input right after a 200 mV input still fails in the
-block testbench (see the pending list).
+At the ss corners a 2 mV input right after a 200 mV input still fails in a
+block testbench run outside the repository (see the pending list).
 
 VDD ripple reached the comparator through the taps
 --------------------------------------------------
@@ -57,7 +58,7 @@ The divider taps have a source resistance near 10 kohm, and the input pair's
 gate-drain capacitance turned every ripple edge into a differential kick of
 about 1.5 mV. A 1 pF MOS capacitor on each tap holds the taps still at the
 strobe. With it, the threshold under ripple moved by less than the 0.25 mV
-step of the block sweep at tt and slow.
+step of a block sweep at tt and slow, run outside the repository.
 
 Preamplifier gain at the slow corner
 ------------------------------------

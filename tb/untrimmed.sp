@@ -4,31 +4,47 @@
 .param vdd=1.8 vddio=3.3
 
 * Supplies
+vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vvssd vssd 0 0
 
-* Pull-up from 100 ns, pull-down from 210 ns
-vup up_source 0 pwl(0 0 100n 0 100.5n {vddio} 200n {vddio} 200.5n 0)
-rup up_source up 50
-vdnb dnb_source 0 pwl(0 {vddio} 210n {vddio} 210.5n 0)
-rdnb dnb_source dnb 50
+* Drive high from 100 ns, low from 210 ns
+vdin din_source 0 pwl(0 0 100n 0 100.5n {vdd} 210n {vdd} 210.5n 0)
+rdin din_source din 50
+voe oe 0 {vdd}
 
-* Pad held at VDDIO/2
-vpad pad 0 {vddio/2}
+* Code 16 on both halves at the shifter inputs
+vbit4 bit4 0 {vdd}
+xls_oe oe drive drive_b vdd vddio vssd ls_static
+xls_pu4 bit4 pu4 pu4_b vdd vddio vssd ls_static
+xls_pu0 0 pu0 pu0_b vdd vddio vssd ls_static
+xls_pu1 0 pu1 pu1_b vdd vddio vssd ls_static
+xls_pu2 0 pu2 pu2_b vdd vddio vssd ls_static
+xls_pu3 0 pu3 pu3_b vdd vddio vssd ls_static
+xls_pd4 bit4 pd4 pd4_b vdd vddio vssd ls_static
+xls_pd0 0 pd0 pd0_b vdd vddio vssd ls_static
+xls_pd1 0 pd1 pd1_b vdd vddio vssd ls_static
+xls_pd2 0 pd2 pd2_b vdd vddio vssd ls_static
+xls_pd3 0 pd3 pd3_b vdd vddio vssd ls_static
 
-* Leg drivers at code 16
+* Pre-driver
+xls_data din data datab vdd vddio vssd ls_data
+xbbm data datab drive up dnb vddio vssd bbm
 xdrv_base up dnb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
-xdrv_b0 up dnb 0 vddio gp0 gn0 vddio vssd leg_driver weight=1
-xdrv_b1 up dnb 0 vddio gp1 gn1 vddio vssd leg_driver weight=2
-xdrv_b2 up dnb 0 vddio gp2 gn2 vddio vssd leg_driver weight=4
-xdrv_b3 up dnb 0 vddio gp3 gn3 vddio vssd leg_driver weight=8
-xdrv_b4 up dnb vddio vssd gp4 gn4 vddio vssd leg_driver weight=16
+xdrv_b0 up dnb pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1
+xdrv_b1 up dnb pu1 pd1_b gp1 gn1 vddio vssd leg_driver weight=2
+xdrv_b2 up dnb pu2 pd2_b gp2 gn2 vddio vssd leg_driver weight=4
+xdrv_b3 up dnb pu3 pd3_b gp3 gn3 vddio vssd leg_driver weight=8
+xdrv_b4 up dnb pu4 pd4_b gp4 gn4 vddio vssd leg_driver weight=16
 
-* Legs, replicas off
+* Legs, replicas off and midpoint clamped
 xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
 + vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio
 + 0 0 0 0 0 0 vddio vddio vssd 0 legs
 rzq zq 0 200
+
+* Pad held at VDDIO/2
+vpad pad 0 {vddio/2}
 
 .save v(vddio) v(up) v(dnb) v(pad) i(vpad)
 
@@ -36,7 +52,7 @@ rzq zq 0 200
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 300n
+tran 0.1n 320n
 wrdata untrimmed.txt v(vddio) v(up) v(dnb) v(pad) i(vpad)
 .endc
 

@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the
+specification, with concrete cases worked by hand. This table keeps each fault
+that was shown, its fix, and the test or run that covers it. A status names the
+run that made its figure. Figures are from the schematic unless a row says
+otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 1
+     - VDDIO rises before VDD, or VDD is up with reset low and no clock. Every
+       level shifter settles by mismatch, so RPU2 and RPD can conduct together
+       (about 19 mA), RPU1 can drive 12 mA into the ZQ resistor, and PAD can be
+       driven onto a shared flash line.
+     - high
+     - ``por`` block with a VDD-present detector in the VDDIO domain that forces
+       every shifter off below about 1.2 V. The search logic resets
+       asynchronously.
+     - Asynchronous reset built and covered by ``tests/rtl/zq_search_tb.sv``
+       (enables drop with ``rst_n`` and no clock edge), passing. ``por`` and the
+       power-up testbench are not built and stand on the pending list.
+   * - 2
+     - Reset is released while VDDIO ramps through 2.0 V. The switch share of
+       each sub-leg is about 2.2 times its 3.3 V value, so both halves end near
+       40 ohm once VDDIO settles, and ``cal_err`` stays low.
+     - medium
+     - ``por`` adds a VDDIO-valid detector (about 2.7 V) that holds the search
+       in reset. The README tells the integrator to release ``rst_n`` only with
+       VDDIO in range.
+     - Rule stated under Ports in the README. The detector and its ramp
+       testbench are not built and stand on the pending list.
+   * - 3
+     - At ss, -40 C, VDD 1.62 V and VDDIO 3.0 V a transmission-gate mux in the
+       comparator path passes 1.5 V with 3.0 V of gate drive, does not settle an
+       8-LSB step in the 50 ns high phase, and leaves the tail near 0.31 V.
+     - medium
+     - No mux in the signal path. Two NMOS pairs share the loads, pair A for ZQ
+       against the upper tap and pair B for the midpoint against the lower tap,
+       selected by their tails.
+     - Topology built (``ip/preamp.spice``). The ``cal`` crossing run at that
+       corner is not run yet and stands on the pending list. A comparator
+       block testbench at that crossing, run outside the repository, decided 12
+       of 13 checks of 2 mV and missed one right after a 200 mV input.
+   * - 4
+     - The 50 MHz ripple is five times the clock, so a free start offset decides
+       whether any strobe meets a supply edge, and a square added above 1.98 V
+       at the fast corner stresses the 1.8 V devices.
+     - medium
+     - Ripple steps between VDD and 100 mV below it and bounce between 0 and
+       +50 mV. Both switch at every falling clock edge.
+     - Built in ``tb/harness.spice``. In the ``cal`` waveform at tt (``signoff
+       sim signoff/zq_driver.toml cal --corner tt``) each of the 18 falling
+       clock edges meets a falling VDD step, and VDD stays between 1.70 and
+       1.80 V.
+   * - 5
+     - The clock stops in the pull-down phase, so RPU2 and RPD draw 8.3 mA with
+       ``done`` low and no ``cal_err``. The same happens if reset is released
+       before the clock starts.
+     - low
+     - The analog enables come only from clocked states. A missing-clock
+       timeout is a later feature.
+     - ``tests/rtl/zq_search_tb.sv`` releases reset with no clock and finds
+       every enable low, passing. The timeout is not built and stands on the
+       pending list.
+   * - 6
+     - The comparator offset budget was 0.6%, but a gain of 3 with a 10 mV latch
+       gives 13.5 mV (3 sigma), 1.8% of the pull-up resistance at slow.
+     - low
+     - 2.5 mV (1 sigma) input-referred for each pair with the latch. Divider
+       switch below 0.05% of the string.
+     - Divider switch 0.046% at slow (a divider block testbench run outside the
+       repository). Pair offset is
+       only a Pelgrom estimate so far (2.0 mV at slow). The mismatch samples of
+       ``cal`` run in CI at slow and fast. The offset testbench of each pair is
+       not built and stands on the pending list.
+   * - 7
+     - ``.noise`` through a fully-on nfet_g5v0d10v5 reads low or nan in this
+       kit, so the model's noise term would be wrong or missing.
+     - medium
+     - Noise taken from the preamplifier inputs with the real tap and a source
+       resistance, switch noise added as 4kT·Ron and labelled an estimate.
+     - Part of the model, which is not built. It stands on the pending list.
+   * - 8
+     - With a base of 8 LSB the stacked quantisation of RPU2 and RPD, the taps,
+       the replica terms and the ripple reach +15.4% at the fast corner (57.7
+       ohm).
+     - high
+     - Base of 12 LSB, taps at half the tt LSB (0.5045 and 0.4955 of VDDIO),
+       ripple budgeted as 5 mV at the strobe.
+     - Sizes built. In ``signoff run signoff/zq_driver.toml`` the
+       pull-down impedance lies between 49.83 ohm (fast) and 51.22 ohm (slow) and the
+       pull-up between 49.21 and 50.12 ohm. The 20 mismatch samples at slow and
+       fast keep the codes between 10 and 23.
+   * - 9
+     - About 70 calibration transients of up to 3 minutes on about 1,300
+       devices with a supply edge every 5 ns exceed 30 minutes of CI on 8 cores.
+     - medium
+     - 41 transients, mismatch samples at slow and fast only, ripple only in
+       ``cal`` and ``ripple``, faults aimed at short testbenches.
+     - One calibration transient at tt took 144 s on one
+       ngspice thread (``/usr/bin/time``), and the whole CI run is timed in the
+       README. Both are machine-dependent.
+   * - 10
+     - A sub-leg near 4 kohm drawn at 0.35 um carries 2.7 mA/um at the fast
+       rising edge and 1.3 mA/um in calibration, against the kit's 0.5 mA/um
+       model range, with 2% mismatch per sub-leg.
+     - medium
+     - res_high_po 2.85 um wide and 37 um long, on the pad side, with its
+       substrate capacitance counted in the pad load.
+     - Sizes built. A sub-leg block testbench at fast, run outside the
+       repository, gives 0.14 mA/um in
+       calibration and 0.27 mA/um at the start of an edge (DC with the pad at
+       the opposite rail). The figure from the ``cal`` and ``data`` testbenches
+       goes into the datasheet, which is not built.
+   * - 11
+     - The search must flip its keep-bit sense between the phases, because pair
+       A and pair B see their replica on the same input.
+     - medium
+     - The keep sense is inverted in the pull-down phase.
+     - ``tests/rtl/zq_search_tb.sv`` runs both phases to codes 20 and 11, and 7
+       and 24, passing.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 12
+     - With VDD valid, the clock running and ``rst_n`` high while VDDIO ramps at
+       1 V/ms, a 2.7 V detector starts the search and the codes freeze with
+       VDDIO at 2.70 V. At 3.6 V the switch share has fallen, so the impedance
+       ends near 16% low, and nothing recalibrates it.
+     - medium
+     - ``rst_n`` must stay low until VDDIO has settled within 3.0 to 3.6 V, and
+       after the detector trips the search waits for the next ``rst_n`` pulse.
+     - Not built. The shortest run that shows it, the
+       ``untrimmed`` testbench at tt with VDDIO at 2.7, 3.0, 3.3 and 3.6 V
+       (``signoff sim signoff/zq_driver.toml untrimmed --corner tt --at
+       vddio=2.7,3.0,3.3,3.6``), moves code 16 from 52.79 to 49.15 ohm in the
+       pull-up (-6.9%) and from 52.19 to 49.30 ohm in the pull-down (-5.5%). The
+       case holds, at a smaller size than the 10% it assumed. The rule is under
+       Ports in the README, and the detector and its ramp testbench stand on
+       the pending list.
+   * - 13
+     - The rows on ripple shift, delay shift and model agreement have only a
+       maximum. A signed difference (a code that falls by 3 LSB, an extracted
+       delay 0.6 ns shorter) passes them.
+     - medium
+     - Every such figure is an absolute difference, the larger over both codes
+       or both edges.
+     - ``code_pu_shift_lsb`` and ``code_pd_shift_lsb`` are absolute and take the
+       worse of two disturbed runs, tested with the change in both directions
+       (``tests/test_zqpad.py``). The ``shift`` and ``model`` testbenches are not
+       built, and their pending rows carry the same definition.
+   * - 14
+     - Ripple of 5 mV at the strobe can move the pull-down code by 2 LSB at the
+       slow corner, and a testbench whose strobes all meet one edge polarity can
+       miss it.
+     - medium
+     - Run ``ripple`` with both polarities. Keep the ripple at the strobe well
+       below 5 mV.
+     - The ``ripple`` testbench runs a quiet calibration,
+       then one with VDD rising and one with VDD falling at every strobe. In
+       ``signoff run signoff/zq_driver.toml`` both shifts are 0 LSB at all four
+       corners. No supply filter was added, because in a comparator block
+       testbench run outside the repository the threshold moved by less than its 0.25 mV sweep step under
+       ripple at tt and slow, once 1 pF capacitors held the taps. The model sweep
+       of thresholds and leg ratio is not built and stands on the pending
+       list.
