@@ -112,7 +112,7 @@ Both figures depend on the machine. They were measured once with
 | Run | Wall time | Memory |
 |---|---|---|
 | one calibration transient at tt (`tb/cal.sp`), one ngspice thread | 144 s | 1.1 GB |
-| CI (`.ci/run`), 8 cores | CI_TIME | |
+| CI (`.ci/run` on a clean clone with an empty HOME, including package installs), 8 cores | 19 min 0 s | |
 
 ## Documents
 
