@@ -27,7 +27,7 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
