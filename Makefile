@@ -3,10 +3,12 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
+CROSSING_BENCHES := predriver_path untrimmed comparator por cal
 
-.PHONY: all rtl netlists sim test unit signoff clean
+.PHONY: all rtl netlists layout sim test unit signoff crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Compile the search logic for d_cosim
 rtl: build/rtl/zq_search.vvp
@@ -20,6 +22,12 @@ netlists:
 	$(PYTHON) scripts/gen_legs.py
 	$(PYTHON) scripts/gen_divider.py
 
+# Draw the leg arrays
+layout: build/legs.gds
+
+build/legs.gds: layout/legs.py
+	$(PYTHON) layout/legs.py
+
 # Calibrate once at tt
 sim: all
 	signoff sim signoff/zq_driver.toml cal --corner tt
@@ -27,15 +35,32 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	@for config in $(CONFIGS); do \
+# Run every configuration at once, each in its own build folder
+signoff: all
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run the crossings outside CI, four at a time, and collect every figure
+crossings: all
+	mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim tb/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?"; grep -E "^$$0 |^row " build/crossings/$$0_$$1.log'
+	@echo "crossings: logs in build/crossings"
 
 clean:
 	rm -rf build spec

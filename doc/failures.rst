@@ -48,8 +48,7 @@ The preamplifier output has a time constant of about 12 ns, so several
 millivolts of the previous cycle's swing were still on the 74 kohm loads at
 the next strobe, which flipped decisions on 2 mV inputs. A PMOS in the latch now
 shorts ``inp`` to ``inn`` from the decision until the next rising clock edge.
-At the ss corners a 2 mV input right after a 200 mV input still fails in a
-block testbench run outside the repository (see the pending list).
+The ss corners still failed, which the next entry explains.
 
 VDD ripple reached the comparator through the taps
 --------------------------------------------------
@@ -58,7 +57,10 @@ The divider taps have a source resistance near 10 kohm, and the input pair's
 gate-drain capacitance turned every ripple edge into a differential kick of
 about 1.5 mV. A 1 pF MOS capacitor on each tap holds the taps still at the
 strobe. With it, the threshold under ripple moved by less than the 0.25 mV
-step of a block sweep at tt and slow, run outside the repository.
+step of a block sweep at tt and slow, run outside the repository. The
+capacitors were later removed, because they held the previous input (see
+"Comparator kept the previous input on its taps"), and the ``ripple`` bench is
+the check that the code still holds under ripple without them.
 
 Preamplifier gain at the slow corner
 ------------------------------------
@@ -79,3 +81,106 @@ process, so the second calibration ran against a co-simulator with no ports
 their calibrations in one transient and pulse ``rst_n`` between them. The
 ripple squares and the ZQ fault are switched in the testbench while ``rst_n``
 is low.
+
+Comparator kept the previous input on its taps
+----------------------------------------------
+
+In the ``comparator`` testbench, a 2 mV input right after 200 mV of the other
+sign was decided wrongly in 9 of 9 cases at slow, 6 of 9 at slow_cold and at ss
+-40 C (VDD 1.62 V, VDDIO 3.0 V), and 5 of 9 at tt. Three memories added up. The
+1 pF tap capacitors, behind the divider's 13.6 kohm and with both taps joined
+through one unit, gave the tap node a time constant near 40 ns, so a 200 mV
+step coupled through the pair still held the tap 2.3 mV off at the strobe. The
+6 uA tails slewed the source nodes slowly after each large step. At the phase
+switch, pair A's source node floated and its tap-side device went on charging
+it, which left the loads 7 mV apart and both taps 2.5 mV high at the first pair
+B strobe. The tap capacitors were removed, the tails now carry 24 uA into
+18.5 kohm loads, both tails run while the bias is on, and the phase steers each
+pair's drains to the loads or to VDD. All nine cases pass at tt, slow, fast,
+slow_cold and both crossings, and the gain is 3.23 or more at every corner
+(``tb/blocks/comparator_gain.sp``). The preamplifier now draws about 54 uA from
+VDD during calibration, up from 12 uA.
+
+Latch decisions depended on the time step
+-----------------------------------------
+
+With ngspice's default truncation-error tolerance and a 0.5 ns step, the latch
+resolved 10 mV inputs the wrong way while the preamplifier outputs had the
+right sign. A 0.02 ns step decided them correctly. The ``comparator`` bench
+sets ``trtol=1``, which agreed with the 0.02 ns run within 0.001 mV of the
+threshold at a fifth of its run time. The whole-driver benches have not been
+checked against ``trtol=1`` yet, which the pending list records.
+
+Power-on detector spread over the corners
+-----------------------------------------
+
+The first ``por`` had a thick NMOS sensing VDD against a PMOS load from VDDIO.
+Its trip moved by 0.19 V over the corners (0.95 V at slow to 1.14 V at
+slow_cold), mostly with temperature and VDDIO, which is wider than the window
+between the shifters' 1.09 V headroom and 1.35 V. The sense stage now runs
+from VDD with a 914 kohm res_high_po load and a 1/12 sense device, and trips
+between 1.195 and 1.287 V. A 0.42/8 translation load with its gate on VDD drew
+0.29 uA from VDDIO at tt against a 0.1 uA budget; three 0.42/20 devices in
+series bring it to 0.036 uA.
+
+Power-up testbench forward-biased the pad
+-----------------------------------------
+
+The first ``powerup`` bench held the 1 kohm pad load at a fixed VDDIO/2. With
+VDDIO at 0 this forward-biased the pull-up drain junctions and 801 uA flowed at
+the start. The load is now two 2 kohm resistors on a copy of the VDDIO ramp.
+
+Bbm turn-off at the slow corner
+-------------------------------
+
+The pull-up turn-off of ``bbm`` was 0.407 ns at slow against its 0.4 ns budget
+(``tb/blocks/predriver_path.sp``). The output NMOS went from 10 to 13 um, and
+the input devices that drive its gate from 6 to 8 um. The turn-on and turn-off
+of both phases are now 0.35 to 0.38 ns at slow and the non-overlap 0.20 to
+0.48 ns over the four corners.
+
+Via arrays of the legs off the grid
+-----------------------------------
+
+The first ``layout/legs.py`` snapped each edge of each via cut to the 5 nm grid
+separately, so some via1 cuts were 0.145 um and some via2 cuts 0.205 um, which
+both DRC decks reported. The array origin is now snapped once and every cut is
+placed at an exact multiple of the pitch in database units.
+
+Wide straps of the legs too close to the tap rails
+--------------------------------------------------
+
+Pad and midpoint straps widened to 6.55 um in the middle channel became wide
+metal, which needs 0.4 um of space, and sat 0.35 um from the tap rails. The
+wide part now starts 1 um past the row end.
+
+Gate wiring of the legs far above its reservation
+-------------------------------------------------
+
+The first floorplan ran every gate bus the full row length to met2 trunks in
+the side channels, which gave gp0 256 fF and gp_base 328 fF against 4.7 and
+56 fF reserved. The trunks moved to met4 over the centre of each side and the
+small bits sit beside the centre, which brings gp0 to 49 fF and gp_base to
+201 fF. Both still exceed the floorplan estimate, because a bit's four rows
+span about 330 um, so the reservations in ``ip/legs_wireload.spice`` were
+raised to the extracted values plus about 10% and the ``shift`` and ``data``
+rows are judged again with them.
+
+Ratio testbench read the pull-up current with the wrong sign
+------------------------------------------------------------
+
+ngspice gives a source's current as positive into its + terminal, so the first
+``tb/ratio.sp`` read every pull-up current as negative and printed no figure.
+The signs were corrected, and the testbench still prints nothing when any
+current is not positive.
+
+Quiet testbenches stepped at every ripple edge
+----------------------------------------------
+
+The harness ran the ripple squares in every testbench and gated them off where
+the run is quiet, but each square edge is still a breakpoint, so the quiet
+runs took the short steps of the rippled ones. Quiet testbenches now start the
+squares after their end, and ``ripple`` starts them just before its second
+calibration. With a 5 ns largest step, the ``idle`` run at tt went from 8,452
+to 4,182 time points and from 501 to 366 s of CPU on a loaded machine, with the
+same current within 0.1%.

@@ -3,16 +3,17 @@
 .subckt bbm data datab oe up dnb VDDIO VSSD
 
 * Gate pull-up phase
+* 8 um input devices, because upn also drives the wide XNUO
 * The gap between the phases comes from ls_data, which raises data only after datab has fallen and the reverse. Both paths here are kept short and equal so that the gap survives.
-XPU1 upn data VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPU1 upn data VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPU2 upn oe VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNU1 upn data nu1 VSSD sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNU2 nu1 oe VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNU1 upn data nu1 VSSD sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNU2 nu1 oe VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Drive up
-* 18/10 drives six leg_driver inputs (43 LSB) and 63 fF of wire
+* 18/13 drives six leg_driver inputs (43 LSB) and 63 fF of wire; the wider NMOS keeps the turn-off within 0.4 ns at slow
 XPUO up upn VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XNUO up upn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNUO up upn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * Gate and drive dnb
 * single stage so that the pull-down path has no more delay than the pull-up path after the slower outb of ls_data

@@ -1,6 +1,6 @@
 * Data level shifter
 
-.subckt ls_data in out outb VDD VDDIO VSSD
+.subckt ls_data in out outb off VDD VDDIO VSSD
 
 * Invert input
 XPI inb in VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,6 +19,15 @@ XPXB xb inb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 * Cross-coupled loads
 XPA na nb xa VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB nb na xb VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Force off
+* While off is high, nb is pulled low and na is held high, so data reads 0 and datab reads 1.
+* XPF is sized to win against the 8/0.5 XNA with up to the trip voltage of por on its gate.
+* offb is made here so that a single off wire from por serves every shifter.
+XPFI offb off VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNFI offb off VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNF nb off VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPF na offb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Buffer out from nb
 * out follows nb and outb follows na, so each output rises only after the other side has fallen. Do not swap them, because that ordering is the break-before-make gap.

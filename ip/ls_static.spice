@@ -1,6 +1,6 @@
 * Static level shifter
 
-.subckt ls_static in out outb VDD VDDIO VSSD
+.subckt ls_static in out outb off VDD VDDIO VSSD
 
 * Invert input
 XPI inb in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,6 +19,15 @@ XPXB xb inb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1
 * Cross-coupled loads
 XPA na nb xa VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB nb na xb VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Force off
+* While off is high, nb is pulled low and na is held high, so out reads 0 and outb reads 1 whatever in carries.
+* The hold on na must win against XNA, which still sees up to the trip voltage of por on its gate.
+* offb is made here so that a single off wire from por serves every shifter.
+XPFI offb off VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNFI offb off VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNF nb off VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF na offb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer out from nb
 XPO1 ob1 nb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

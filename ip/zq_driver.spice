@@ -59,35 +59,39 @@ xoe_gate oe done VSSD VSSD VDD VDD drive sky130_fd_sc_hd__and2_2
 xbuf_clk clk VSSD VSSD VDD VDD strobe sky130_fd_sc_hd__buf_2
 xbuf_cmp decision VSSD VSSD VDD VDD cmp sky130_fd_sc_hd__buf_2
 
+* Detect VDD
+* off holds every shifter at input 0 while VDD is low. A 0 is the off state of everything the shifters drive: replica gates, leg enables, the divider switch and its clamps, and drive, which keeps bbm from turning either half on.
+xpor off VDD VDDIO VSSD por
+
 * Shift codes and enables to VDDIO
-xls_rpu4 rpu4 rpu4_h rpu4_hb VDD VDDIO VSSD ls_static
-xls_rpu3 rpu3 rpu3_h rpu3_hb VDD VDDIO VSSD ls_static
-xls_rpu2 rpu2 rpu2_h rpu2_hb VDD VDDIO VSSD ls_static
-xls_rpu1 rpu1 rpu1_h rpu1_hb VDD VDDIO VSSD ls_static
-xls_rpu0 rpu0 rpu0_h rpu0_hb VDD VDDIO VSSD ls_static
-xls_rpd4 rpd4 rpd4_h rpd4_hb VDD VDDIO VSSD ls_static
-xls_rpd3 rpd3 rpd3_h rpd3_hb VDD VDDIO VSSD ls_static
-xls_rpd2 rpd2 rpd2_h rpd2_hb VDD VDDIO VSSD ls_static
-xls_rpd1 rpd1 rpd1_h rpd1_hb VDD VDDIO VSSD ls_static
-xls_rpd0 rpd0 rpd0_h rpd0_hb VDD VDDIO VSSD ls_static
-xls_pu4 code_pu4 pu4_h pu4_hb VDD VDDIO VSSD ls_static
-xls_pu3 code_pu3 pu3_h pu3_hb VDD VDDIO VSSD ls_static
-xls_pu2 code_pu2 pu2_h pu2_hb VDD VDDIO VSSD ls_static
-xls_pu1 code_pu1 pu1_h pu1_hb VDD VDDIO VSSD ls_static
-xls_pu0 code_pu0 pu0_h pu0_hb VDD VDDIO VSSD ls_static
-xls_pd4 code_pd4 pd4_h pd4_hb VDD VDDIO VSSD ls_static
-xls_pd3 code_pd3 pd3_h pd3_hb VDD VDDIO VSSD ls_static
-xls_pd2 code_pd2 pd2_h pd2_hb VDD VDDIO VSSD ls_static
-xls_pd1 code_pd1 pd1_h pd1_hb VDD VDDIO VSSD ls_static
-xls_pd0 code_pd0 pd0_h pd0_hb VDD VDDIO VSSD ls_static
-xls_en_rpu1 en_rpu1 en_rpu1_h en_rpu1_hb VDD VDDIO VSSD ls_static
-xls_en_rpu2 en_rpu2 en_rpu2_h en_rpu2_hb VDD VDDIO VSSD ls_static
-xls_en_rpd en_rpd en_rpd_h en_rpd_hb VDD VDDIO VSSD ls_static
-xls_en_div en_div en_div_h en_div_hb VDD VDDIO VSSD ls_static
-xls_drive drive drive_h drive_hb VDD VDDIO VSSD ls_static
+xls_rpu4 rpu4 rpu4_h rpu4_hb off VDD VDDIO VSSD ls_static
+xls_rpu3 rpu3 rpu3_h rpu3_hb off VDD VDDIO VSSD ls_static
+xls_rpu2 rpu2 rpu2_h rpu2_hb off VDD VDDIO VSSD ls_static
+xls_rpu1 rpu1 rpu1_h rpu1_hb off VDD VDDIO VSSD ls_static
+xls_rpu0 rpu0 rpu0_h rpu0_hb off VDD VDDIO VSSD ls_static
+xls_rpd4 rpd4 rpd4_h rpd4_hb off VDD VDDIO VSSD ls_static
+xls_rpd3 rpd3 rpd3_h rpd3_hb off VDD VDDIO VSSD ls_static
+xls_rpd2 rpd2 rpd2_h rpd2_hb off VDD VDDIO VSSD ls_static
+xls_rpd1 rpd1 rpd1_h rpd1_hb off VDD VDDIO VSSD ls_static
+xls_rpd0 rpd0 rpd0_h rpd0_hb off VDD VDDIO VSSD ls_static
+xls_pu4 code_pu4 pu4_h pu4_hb off VDD VDDIO VSSD ls_static
+xls_pu3 code_pu3 pu3_h pu3_hb off VDD VDDIO VSSD ls_static
+xls_pu2 code_pu2 pu2_h pu2_hb off VDD VDDIO VSSD ls_static
+xls_pu1 code_pu1 pu1_h pu1_hb off VDD VDDIO VSSD ls_static
+xls_pu0 code_pu0 pu0_h pu0_hb off VDD VDDIO VSSD ls_static
+xls_pd4 code_pd4 pd4_h pd4_hb off VDD VDDIO VSSD ls_static
+xls_pd3 code_pd3 pd3_h pd3_hb off VDD VDDIO VSSD ls_static
+xls_pd2 code_pd2 pd2_h pd2_hb off VDD VDDIO VSSD ls_static
+xls_pd1 code_pd1 pd1_h pd1_hb off VDD VDDIO VSSD ls_static
+xls_pd0 code_pd0 pd0_h pd0_hb off VDD VDDIO VSSD ls_static
+xls_en_rpu1 en_rpu1 en_rpu1_h en_rpu1_hb off VDD VDDIO VSSD ls_static
+xls_en_rpu2 en_rpu2 en_rpu2_h en_rpu2_hb off VDD VDDIO VSSD ls_static
+xls_en_rpd en_rpd en_rpd_h en_rpd_hb off VDD VDDIO VSSD ls_static
+xls_en_div en_div en_div_h en_div_hb off VDD VDDIO VSSD ls_static
+xls_drive drive drive_h drive_hb off VDD VDDIO VSSD ls_static
 
 * Data path
-xls_data din data datab VDD VDDIO VSSD ls_data
+xls_data din data datab off VDD VDDIO VSSD ls_data
 xwire_data data VSSD wireload length=50 vias=2
 xwire_datab datab VSSD wireload length=50 vias=2
 xwire_drive drive_h VSSD wireload length=100 vias=2
@@ -104,19 +108,20 @@ xdrv_b2 up dnb pu2_h pd2_hb gp2 gn2 VDDIO VSSD leg_driver weight=4
 xdrv_b3 up dnb pu3_h pd3_hb gp3 gn3 VDDIO VSSD leg_driver weight=8
 xdrv_b4 up dnb pu4_h pd4_hb gp4 gn4 VDDIO VSSD leg_driver weight=16
 
-* Leg gate wires, 4.5 um a sub-leg plus a 100 um feed
-xwire_gp_base gp_base VSSD wireload length=316 vias=50
-xwire_gn_base gn_base VSSD wireload length=316 vias=50
-xwire_gp0 gp0 VSSD wireload length=118 vias=6
-xwire_gn0 gn0 VSSD wireload length=118 vias=6
-xwire_gp1 gp1 VSSD wireload length=136 vias=10
-xwire_gn1 gn1 VSSD wireload length=136 vias=10
-xwire_gp2 gp2 VSSD wireload length=172 vias=18
-xwire_gn2 gn2 VSSD wireload length=172 vias=18
-xwire_gp3 gp3 VSSD wireload length=244 vias=34
-xwire_gn3 gn3 VSSD wireload length=244 vias=34
-xwire_gp4 gp4 VSSD wireload length=388 vias=66
-xwire_gn4 gn4 VSSD wireload length=388 vias=66
+* Leg gate feeds to the edge of the drawn legs
+* The wiring inside the legs comes from their extraction.
+xwire_gp_base gp_base VSSD wireload length=100 vias=2
+xwire_gn_base gn_base VSSD wireload length=100 vias=2
+xwire_gp0 gp0 VSSD wireload length=100 vias=2
+xwire_gn0 gn0 VSSD wireload length=100 vias=2
+xwire_gp1 gp1 VSSD wireload length=100 vias=2
+xwire_gn1 gn1 VSSD wireload length=100 vias=2
+xwire_gp2 gp2 VSSD wireload length=100 vias=2
+xwire_gn2 gn2 VSSD wireload length=100 vias=2
+xwire_gp3 gp3 VSSD wireload length=100 vias=2
+xwire_gn3 gn3 VSSD wireload length=100 vias=2
+xwire_gp4 gp4 VSSD wireload length=100 vias=2
+xwire_gn4 gn4 VSSD wireload length=100 vias=2
 
 * Replica drivers, base bits always set
 xrep1_base en_rpu1_h en_rpu1_hb VDDIO VSSD r1g_base rep1_nc_base VDDIO VSSD rep_driver
@@ -142,10 +147,10 @@ xrepd_b4 en_rpd_h en_rpd_hb rpd4_h rpd4_hb repd_nc4 rdg4 VDDIO VSSD rep_driver
 xlegs PAD ZQ mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
 + r1g_base r1g0 r1g1 r1g2 r1g3 r1g4 r2g_base r2g0 r2g1 r2g2 r2g3 r2g4
 + rdg_base rdg0 rdg1 rdg2 rdg3 rdg4 en_div_hb VDDIO VSSD VSSA legs
-* Pad bus along both arrays to the pad, 344 via stacks
-xwire_pad PAD VSSD wireload length=800 vias=344
-xwire_zq ZQ VSSA wireload length=394 vias=43
-xwire_mid mid VSSA wireload length=587 vias=86
+* Feeds from the edge of the drawn legs to the pad, the ZQ pin and the preamplifier
+xwire_pad PAD VSSD wireload length=100 vias=2
+xwire_zq ZQ VSSA wireload length=100 vias=2
+xwire_mid mid VSSA wireload length=100 vias=2
 
 * Threshold divider
 xdivider en_div_h en_div_hb tap_hi tap_lo VDDIO VSSA divider

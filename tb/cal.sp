@@ -30,7 +30,7 @@ roe oe_source oe 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1950n
+tran 1n 1950n 0 5n
 wrdata cal.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err) v(din) v(pad) i(vpad)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

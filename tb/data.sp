@@ -2,6 +2,8 @@
 
 .include harness.spice
 .param vdd=1.8 vddio=3.3
+* Squares never start, so their edges set no breakpoints
+.param square_start=1
 
 * Quiet supplies, reset released between clock edges
 vgate_rise gate_rise 0 0
@@ -23,7 +25,7 @@ rdin din_source din 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1930n
+tran 1n 1930n 0 5n
 wrdata data.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
 .endc
 

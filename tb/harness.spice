@@ -3,13 +3,15 @@
 .include ../ip/legs.spice
 .include ../ip/zq_driver.spice
 
-.param ripple=0 bounce=0 zq_ohm=200
+.param ripple=0 bounce=0 zq_ohm=200 square_start=0
 
 * Ripple squares
 * square_fall steps up at every falling clock edge (150 ns, then every 100 ns), so the
 * supply falls at each strobe; square_rise is half a square earlier, so the supply rises.
-vsquare_fall square_fall 0 pulse(0 1 150n 0.5n 0.5n 9.5n 20n)
-vsquare_rise square_rise 0 pulse(0 1 140n 0.5n 0.5n 9.5n 20n)
+* A quiet deck sets square_start past its end, because every square edge is a breakpoint
+* that shortens the time step even where the gates hold the ripple off.
+vsquare_fall square_fall 0 pulse(0 1 {150n+square_start} 0.5n 0.5n 9.5n 20n)
+vsquare_rise square_rise 0 pulse(0 1 {140n+square_start} 0.5n 0.5n 9.5n 20n)
 
 * Supplies with ripple and bounce
 * The deck sets gate_rise and gate_fall to 1 where the squares act.

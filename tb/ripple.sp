@@ -3,6 +3,8 @@
 .include harness.spice
 .param vdd=1.8 vddio=3.3
 .param ripple=0.1 bounce=0.05
+* Squares start just before the second calibration, in phase with the falling clock edges
+.param square_start=1700n
 
 * Three calibrations: quiet, supply rising at each strobe, supply falling
 * Icarus runs once in an ngspice process, so the calibrations share one transient
@@ -25,7 +27,7 @@ voe oe 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 5250n
+tran 1n 5250n 0 5n
 wrdata ripple.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

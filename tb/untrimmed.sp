@@ -15,20 +15,20 @@ voe oe 0 {vdd}
 
 * Code 16 on both halves at the shifter inputs
 vbit4 bit4 0 {vdd}
-xls_oe oe drive drive_b vdd vddio vssd ls_static
-xls_pu4 bit4 pu4 pu4_b vdd vddio vssd ls_static
-xls_pu0 0 pu0 pu0_b vdd vddio vssd ls_static
-xls_pu1 0 pu1 pu1_b vdd vddio vssd ls_static
-xls_pu2 0 pu2 pu2_b vdd vddio vssd ls_static
-xls_pu3 0 pu3 pu3_b vdd vddio vssd ls_static
-xls_pd4 bit4 pd4 pd4_b vdd vddio vssd ls_static
-xls_pd0 0 pd0 pd0_b vdd vddio vssd ls_static
-xls_pd1 0 pd1 pd1_b vdd vddio vssd ls_static
-xls_pd2 0 pd2 pd2_b vdd vddio vssd ls_static
-xls_pd3 0 pd3 pd3_b vdd vddio vssd ls_static
+xls_oe oe drive drive_b vssd vdd vddio vssd ls_static
+xls_pu4 bit4 pu4 pu4_b vssd vdd vddio vssd ls_static
+xls_pu0 0 pu0 pu0_b vssd vdd vddio vssd ls_static
+xls_pu1 0 pu1 pu1_b vssd vdd vddio vssd ls_static
+xls_pu2 0 pu2 pu2_b vssd vdd vddio vssd ls_static
+xls_pu3 0 pu3 pu3_b vssd vdd vddio vssd ls_static
+xls_pd4 bit4 pd4 pd4_b vssd vdd vddio vssd ls_static
+xls_pd0 0 pd0 pd0_b vssd vdd vddio vssd ls_static
+xls_pd1 0 pd1 pd1_b vssd vdd vddio vssd ls_static
+xls_pd2 0 pd2 pd2_b vssd vdd vddio vssd ls_static
+xls_pd3 0 pd3 pd3_b vssd vdd vddio vssd ls_static
 
 * Pre-driver
-xls_data din data datab vdd vddio vssd ls_data
+xls_data din data datab vssd vdd vddio vssd ls_data
 xbbm data datab drive up dnb vddio vssd bbm
 xdrv_base up dnb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
 xdrv_b0 up dnb pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1

@@ -2,6 +2,8 @@
 
 .include harness.spice
 .param vdd=1.8 vddio=3.3
+* Squares never start, so their edges set no breakpoints
+.param square_start=1
 .param zq_ohm=1e9
 
 * Two calibrations, ZQ open and then shorted to VSSA
@@ -26,7 +28,7 @@ voe oe 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3550n
+tran 1n 3550n 0 5n
 wrdata zq_fault.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

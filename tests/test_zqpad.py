@@ -211,18 +211,44 @@ def test_data_without_done_prints_nothing(tmp_path):
 
 # Idle current
 
+def idle_columns(low_amps, high_amps, din_rise=2.8e-6, stop=3.85e-6):
+    """Done on edge 16 (about 1.7 us), din rising at din_rise; VDDIO current -low_amps before it, -high_amps after."""
+    columns = calibration_columns(16, 16, 16, stop=stop)
+    time = columns["time"]
+    columns["v(din)"] = square(time, [din_rise], VDD)
+    columns["i(vvddio)"] = [-(high_amps if t >= din_rise else low_amps) for t in time]
+    return columns
+
+
 def test_idle_current_sign_and_scale(tmp_path):
-    columns = calibration_columns(16, 16, 16, stop=3.5e-6)
-    columns["i(vvddio)"] = [-0.4e-6] * len(columns["time"])
-    figures = bench.idle_current(read(write_table(tmp_path / "i.txt", columns)))
+    figures = bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6))))
     assert figures["iddio_ua"] == pytest.approx(0.4, rel=1e-3)
 
 
-def test_idle_window_past_run_fails(tmp_path):
-    columns = calibration_columns(16, 16, 16, stop=2.0e-6)
-    columns["i(vvddio)"] = [-0.4e-6] * len(columns["time"])
+def test_idle_current_takes_the_worse_state_in_both_orders(tmp_path):
+    figures = bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.2e-6, 0.7e-6))))
+    assert figures["iddio_low_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["iddio_high_ua"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["iddio_ua"] == pytest.approx(0.7, rel=1e-3)
+    figures = bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.7e-6, 0.2e-6))))
+    assert figures["iddio_ua"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_idle_without_din_rise_fails(tmp_path):
+    columns = idle_columns(0.4e-6, 0.4e-6)
+    columns["v(din)"] = [0.0] * len(columns["time"])
     with pytest.raises(WaveformError):
         bench.idle_current(read(write_table(tmp_path / "i.txt", columns)))
+
+
+def test_idle_din_rising_inside_the_low_window_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, din_rise=2.4e-6))))
+
+
+def test_idle_window_past_run_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, stop=3.5e-6))))
 
 
 # Command line

@@ -10,7 +10,7 @@ SETTLE = 50e-9
 AVERAGE = 20e-9
 CODE_READ_DELAY = 20e-9
 IDLE_START = 0.5e-6
-IDLE_LENGTH = 1.0e-6
+IDLE_LENGTH = 0.5e-6
 DATA_PERIODS = 4
 
 
@@ -192,12 +192,19 @@ def data(folder):
 
 
 def idle_current(trace):
-    """Mean VDDIO supply current over the idle window after done, in uA."""
+    """Mean VDDIO supply current with the pad static low after done, then high, in uA; the worse of the two."""
     done = done_time(trace)
     if done is None:
         return {}
-    start = done + IDLE_START
-    return {"iddio_ua": -mean(trace.time, trace["i(vvddio)"], start, start + IDLE_LENGTH) * 1e6}
+    rise = first_after(crossings(trace.time, trace["v(din)"], logic_level(trace), "rise"), done)
+    if rise is None:
+        raise WaveformError(f"{trace.source}: din never rises after done")
+    low_start, high_start = done + IDLE_START, rise + IDLE_START
+    if low_start + IDLE_LENGTH > rise:
+        raise WaveformError(f"{trace.source}: din rises before the low window ends")
+    currents = [-mean(trace.time, trace["i(vvddio)"], start, start + IDLE_LENGTH) * 1e6
+                for start in (low_start, high_start)]
+    return {"iddio_low_ua": currents[0], "iddio_high_ua": currents[1], "iddio_ua": max(currents)}
 
 
 def idle(folder):

@@ -22,8 +22,8 @@ voe oe_source 0 {vdd}
 roe oe_source oe 50
 
 * Level shifters and split
-xls_data din data datab vdd vddio vssd ls_data
-xls_drive oe drive_h drive_hb vdd vddio vssd ls_static
+xls_data din data datab vssd vdd vddio vssd ls_data
+xls_drive oe drive_h drive_hb vssd vdd vddio vssd ls_static
 xbbm data datab drive_h up dnb vddio vssd bbm
 
 * Code 10001 on both halves

@@ -1,0 +1,131 @@
+Crossings
+=========
+
+The four corners of sign-off pair slow transistors with high resistors, a low
+VDD and a hot die, and the reverse. The ranges of the specification also allow
+the crossings below, which are run outside CI. Each block's shortest testbench
+and one calibration ran once at each crossing, nominal (no mismatch sample),
+with the schematic of every block and the drawn legs extracted, by this
+command:
+
+::
+
+    make crossings
+
+It calls ``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``
+for the testbenches ``predriver_path``, ``untrimmed``, ``comparator``, ``por``
+and ``cal`` and writes each log under ``build/crossings/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - VDDIO (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ``ss_cold_3v0``
+     - ss
+     - 1.62
+     - 3.0
+     - -40
+     - high
+   * - ``ff_hot_1v62``
+     - ff
+     - 1.62
+     - 3.6
+     - 85
+     - low
+   * - ``ff_res_high``
+     - ff
+     - 1.98
+     - 3.6
+     - -40
+     - high
+   * - ``ss_res_low``
+     - ss
+     - 1.62
+     - 3.0
+     - 85
+     - low
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench and figure
+     - ``ss_cold_3v0``
+     - ``ff_hot_1v62``
+     - ``ff_res_high``
+     - ``ss_res_low``
+   * - ``cal``: codes (pull-up and pull-down)
+     - 18 and 18
+     - 14 and 14
+     - 17 and 17
+     - 16 and 16
+   * - ``cal``: impedance, pull-up and pull-down (ohm)
+     - 49.94 and 50.08
+     - 49.33 and 50.85
+     - 49.29 and 49.86
+     - 49.69 and 51.39
+   * - ``cal``: done (cycles)
+     - 16
+     - 16
+     - 16
+     - 16
+   * - ``untrimmed``: pull-up and pull-down at code 16 (ohm)
+     - 53.38 and 52.69
+     - 45.73 and 46.51
+     - 51.00 and 50.89
+     - 49.52 and 50.42
+   * - ``predriver_path``: pad rise and fall from ``din`` (ns)
+     - 2.17 and 2.39
+     - 1.85 and 2.02
+     - 1.63 and 1.77
+     - 2.43 and 2.67
+   * - ``predriver_path``: non-overlap, rise and fall (ns)
+     - 0.35 and 0.37
+     - 0.27 and 0.31
+     - 0.21 and 0.24
+     - 0.44 and 0.48
+   * - ``comparator``: offset, pair A and pair B (mV)
+     - -0.020 and -0.019
+     - -0.024 and -0.020
+     - -0.017 and -0.016
+     - -0.019 and -0.015
+   * - ``comparator``: recovery errors
+     - 0 of 9
+     - 0 of 9
+     - 0 of 9
+     - 0 of 9
+   * - ``por``: thresholds, rising and falling VDD (V)
+     - 1.287 and 1.265
+     - 1.179 and 1.175
+     - 1.189 and 1.182
+     - 1.306 and 1.299
+   * - ``por``: lowest VDD at which every shifter flips (V)
+     - 1.051
+     - 0.808
+     - 0.971
+     - 0.911
+   * - ``por``: dip and strobe trips
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - ``por``: VDDIO current (uA)
+     - 0.014
+     - **0.133**
+     - 0.065
+     - 0.022
+
+Every figure meets the rows of the four sign-off corners except one. At
+``ff_hot_1v62`` the VDDIO current of ``por`` is 0.133 uA against its 0.1 uA
+budget, which the project judges at tt only. The translation load leaks more
+at 85 C in the fast corner. The idle current of the whole driver stays far
+inside its 1 uA limit, but the budget line is missed, so the case stands on the
+pending list with its figure. The whole calibration meets its rows at every
+crossing, which covers the crossing run of the review's finding 3.

@@ -1,0 +1,57 @@
+* Power-up in both orders and VDD lost while driving
+
+.include ../ip/legs.spice
+.include ../ip/zq_driver.spice
+.param vdd=1.8 vddio=3.3
+
+* Supplies
+* VDDIO first (0 to 10 us) with VDD absent, VDD at 20 us, VDD lost while driving at 36 us,
+* VDDIO removed at 40 us, then VDD first (50 us) and VDDIO again (62 us) with rst_n low.
+vvddio vddio 0 pwl(0 0 10u {vddio} 40u {vddio} 46u 0 62u 0 72u {vddio} 80u {vddio})
+vvdd vdd 0 pwl(0 0 20u 0 30u {vdd} 36u {vdd} 37u 0 50u 0 60u {vdd} 80u {vdd})
+vvssd vssd 0 0
+
+* Clock through 50 ohm, stopped outside the calibration
+vclk clk_source 0 pulse(0 {vdd} 31u 0.5n 0.5n 49.5n 100n 40)
+rclk clk_source clk 50
+
+* Reset through 50 ohm, released between clock edges, falling with VDD
+vrst rst_source 0 pwl(0 0 31.075u 0 31.0755u {vdd} 36u {vdd} 37u 0)
+rrst rst_source rst_n 50
+
+* Output enable and data from the core, falling with VDD
+voe oe_source 0 pwl(0 0 33.5u 0 33.5005u {vdd} 36u {vdd} 37u 0)
+roe oe_source oe 50
+vdin din_source 0 pwl(0 0 34u 0 34.0005u {vdd} 34.5u {vdd} 34.5005u 0 35u 0 35.0005u {vdd} 36u {vdd} 37u 0)
+rdin din_source din 50
+
+* Board resistor on ZQ
+rzq zq 0 200
+czq zq 0 2p
+
+* Pad load
+* Two 2 kohm resistors on a copy of VDDIO make 1 kohm to VDDIO/2 that follows the ramps and keeps its own current out of vvddio.
+vbus bus_supply 0 pwl(0 0 10u {vddio} 40u {vddio} 46u 0 62u 0 72u {vddio} 80u {vddio})
+rbus_top bus_supply bus_mid 2k
+rbus_bottom bus_mid 0 2k
+vpad_sense pad bus_mid 0
+
+* Driver
+xdut vddio vdd 0 vssd pad zq din oe clk rst_n done cal_err
++ code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 zq_driver
+
+.save v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(pad) v(xdut.off) i(vvddio) i(vpad_sense)
++ v(xdut.gp_base) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4)
++ v(xdut.gn_base) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 50n 80u
+wrdata powerup.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(pad) v(xdut.off) i(vvddio) i(vpad_sense)
++ v(xdut.gp_base) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4)
++ v(xdut.gn_base) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4)
+.endc
+
+.end

@@ -1,0 +1,247 @@
+"""Power-up figures."""
+
+import bisect
+import os
+import sys
+from pathlib import Path
+
+from .waveform import WaveformError, crossings, mean, read
+
+
+def value_at(time, values, when):
+    """The value at one time, interpolated between samples, found by bisection."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    index = max(1, bisect.bisect_left(time, when))
+    span = time[index] - time[index - 1]
+    share = 0.0 if span == 0 else (when - time[index - 1]) / span
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+# Timeline of tb/blocks/por.sp
+HOLD = (110e-6, 120e-6)
+DIP = (124.9e-6, 128e-6)
+STROBE = (129.9e-6, 134e-6)
+RAMP_UP = (2e-6, 102e-6)
+RAMP_DOWN = (135e-6, 235e-6)
+TRIP_SHARE = 0.1
+FORCE_CHECKS = (0.9, 1.0, 1.1)
+FORCE_BELOW_TRIP = 0.02
+FLIP_WAIT = 0.95e-6
+
+# Timeline of tb/powerup.sp
+VDDIO_SETTLED = (15e-6, 20e-6)
+HIZ_GATE_SHARE = 0.15
+VDD_LOST_LEVEL = 1.0
+NOVDD_LEVEL = 0.1
+PAD_MEAN_WIDTH = 100e-9
+
+
+def supply_level(trace, name):
+    """The highest value of a supply, which sets the logic levels read on it."""
+    level = max(trace[name])
+    if level <= 0:
+        raise WaveformError(f"{trace.source}: {name} never rises")
+    return level
+
+
+def crossing_in(trace, name, level, edge, window):
+    """The only crossing of a level inside a window; one or none is an error."""
+    found = [time for time in crossings(trace.time, trace[name], level, edge) if window[0] <= time <= window[1]]
+    if len(found) != 1:
+        raise WaveformError(f"{trace.source}: {name} crosses {level:.3g} V {edge} {len(found)} times "
+                            f"between {window[0] * 1e6:.4g} and {window[1] * 1e6:.4g} us, not once")
+    return found[0]
+
+
+def peak_in(trace, name, window):
+    inside = [value for time, value in zip(trace.time, trace[name]) if window[0] <= time <= window[1]]
+    if not inside:
+        raise WaveformError(f"{trace.source}: no sample of {name} between {window[0]:.4g} and {window[1]:.4g} s")
+    return max(inside)
+
+
+def thresholds(trace, vddio):
+    """VDD at which off falls on the rising ramp and rises on the falling ramp."""
+    rise = crossing_in(trace, "v(off)", vddio / 2, "fall", RAMP_UP)
+    fall = crossing_in(trace, "v(off)", vddio / 2, "rise", RAMP_DOWN)
+    return value_at(trace.time, trace["v(vdd_det)"], rise), value_at(trace.time, trace["v(vdd_det)"], fall)
+
+
+def force_errors(trace, vddio, vth_rise):
+    """Forced shifter outputs that are not in the off state on the rising ramp below the trip."""
+    levels = [level for level in FORCE_CHECKS if level < vth_rise - FORCE_BELOW_TRIP]
+    levels.append(vth_rise - FORCE_BELOW_TRIP)
+    errors = 0
+    for level in levels:
+        when = crossing_in(trace, "v(vdd_det)", level, "rise", RAMP_UP)
+        for low, high in (("v(fs)", "v(fsb)"), ("v(fd)", "v(fdb)")):
+            errors += value_at(trace.time, trace[low], when) > vddio / 2
+            errors += value_at(trace.time, trace[high], when) < vddio / 2
+    return errors
+
+
+def shifter_min(trace, vddio):
+    """VDD at the first input edge from which both free shifters follow every edge."""
+    edges = sorted(crossings(trace.time, trace["v(in)"], 0.25, "rise") +
+                   crossings(trace.time, trace["v(in)"], 0.25, "fall"))
+    edges = [edge for edge in edges if edge + FLIP_WAIT <= trace.time[-1]]
+    if len(edges) < 2:
+        raise WaveformError(f"{trace.source}: the shifter input toggles {len(edges)} times")
+
+    follows = []
+    for edge in edges:
+        when = edge + FLIP_WAIT
+        high = value_at(trace.time, trace["v(in)"], when) > value_at(trace.time, trace["v(vdd_ls)"], when) / 2
+        outputs = [value_at(trace.time, trace[name], when) > vddio / 2 for name in ("v(s)", "v(d)")]
+        complements = [value_at(trace.time, trace[name], when) > vddio / 2 for name in ("v(sb)", "v(db)")]
+        follows.append(all(out == high for out in outputs) and all(outb != high for outb in complements))
+
+    if not follows[-1]:
+        raise WaveformError(f"{trace.source}: a shifter misses the last input edge, so no headroom is found")
+    first = len(follows)
+    while first > 0 and follows[first - 1]:
+        first -= 1
+    return value_at(trace.time, trace["v(vdd_ls)"], edges[first])
+
+
+def por(folder):
+    trace = read(folder / "por.txt")
+    vddio = supply_level(trace, "v(vddio)")
+    print(f"finding the trip points with VDDIO at {vddio:.3g} V", file=sys.stderr)
+    vth_rise, vth_fall = thresholds(trace, vddio)
+    trip = TRIP_SHARE * vddio
+    print("checking the dip, the strobe dips and the held shifters", file=sys.stderr)
+    figures = {
+        "vth_rise_v": vth_rise,
+        "vth_fall_v": vth_fall,
+        "dip_trips": int(peak_in(trace, "v(off)", DIP) > trip),
+        "strobe_trips": int(peak_in(trace, "v(off)", STROBE) > trip),
+        "iddio_ua": -mean(trace.time, trace["i(vvddio_por)"], *HOLD) * 1e6,
+        "force_errors": force_errors(trace, vddio, vth_rise),
+    }
+    print("finding the lowest VDD at which the shifters flip", file=sys.stderr)
+    figures["shifter_min_v"] = shifter_min(trace, vddio)
+    figures["vth_margin_v"] = min(vth_rise, vth_fall) - figures["shifter_min_v"]
+    return figures
+
+
+def largest_mean(time, values, width, window):
+    """The largest absolute mean over any span of the given width inside the window."""
+    integral = [0.0]
+    for index in range(1, len(time)):
+        integral.append(integral[-1] + (time[index] - time[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def area(when):
+        index = max(1, bisect.bisect_left(time, when))
+        step = time[index] - time[index - 1]
+        share = 0.0 if step == 0 else (when - time[index - 1]) / step
+        middle = values[index - 1] + share * (values[index] - values[index - 1])
+        return integral[index - 1] + (when - time[index - 1]) * (values[index - 1] + middle) / 2
+
+    starts = [when for when in time if window[0] <= when <= window[1] - width]
+    if not starts:
+        raise WaveformError(f"window {window[0]:.4g} to {window[1]:.4g} s is shorter than {width:.3g} s")
+    return max(abs(area(start + width) - area(start)) / width for start in starts)
+
+
+def first_time(trace, condition, start, stop=None):
+    """The first sample time in [start, stop] at which condition(index) holds, or None."""
+    for index, time in enumerate(trace.time):
+        if time < start:
+            continue
+        if stop is not None and time > stop:
+            break
+        if condition(index):
+            return time
+    return None
+
+
+def powerup(folder):
+    trace = read(folder / "powerup.txt")
+    vddio = supply_level(trace, "v(vddio)")
+    vdd = supply_level(trace, "v(vdd)")
+    logic = vdd / 2
+    print(f"reading the power-up run with VDDIO at {vddio:.3g} V and VDD at {vdd:.3g} V", file=sys.stderr)
+
+    # Find the events of the run
+    vdd_up = crossings(trace.time, trace["v(vdd)"], logic, "rise")
+    releases = crossings(trace.time, trace["v(rst_n)"], logic, "rise")
+    dones = crossings(trace.time, trace["v(done)"], logic, "rise")
+    vdd_down = crossings(trace.time, trace["v(vdd)"], VDD_LOST_LEVEL, "fall")
+    if len(releases) != 1:
+        raise WaveformError(f"{trace.source}: rst_n was released {len(releases)} times, not once")
+    if not vdd_up or not vdd_down:
+        raise WaveformError(f"{trace.source}: VDD does not rise and fall through the run")
+    release = releases[0]
+    done = next((time for time in dones if time > release), None)
+    loss = next((time for time in vdd_down if time > release), None)
+    if loss is None:
+        raise WaveformError(f"{trace.source}: VDD is never lost after the reset release")
+
+    # Take VDDIO current with VDD absent
+    if peak_in(trace, "v(vdd)", VDDIO_SETTLED) > NOVDD_LEVEL:
+        raise WaveformError(f"{trace.source}: VDD is not absent while VDDIO settles")
+    print("measuring VDDIO current with VDD absent and the pad current before done", file=sys.stderr)
+    figures = {"iddio_novdd_ua": -mean(trace.time, trace["i(vvddio)"], *VDDIO_SETTLED) * 1e6}
+
+    # Take the pad current before done, and through the second power-up
+    removed = next((time for time in crossings(trace.time, trace["v(vddio)"], vddio / 2, "fall") if time > loss), None)
+    if removed is None:
+        raise WaveformError(f"{trace.source}: VDDIO is never removed after VDD is lost")
+    end = done if done is not None else loss
+    pad = [abs(value) for time, value in zip(trace.time, trace["i(vpad_sense)"]) if time <= end or time >= removed]
+    figures["pad_leak_ua"] = max(pad) * 1e6
+    figures["pad_leak_mean_ua"] = max(largest_mean(trace.time, trace["i(vpad_sense)"], PAD_MEAN_WIDTH, window)
+                                      for window in ((trace.time[0], end), (removed, trace.time[-1]))) * 1e6
+
+    if done is not None:
+        edges = crossings(trace.time, trace["v(clk)"], logic, "rise")
+        figures["done_cycles"] = sum(release < edge <= done for edge in edges)
+    else:
+        print("zqpad: done never rose, so done_cycles is not printed", file=sys.stderr)
+
+    # Find the pad at high impedance after VDD is lost
+    print("timing the pad release after VDD is lost", file=sys.stderr)
+    pull_up = [name for name in trace.columns if name.startswith("v(xdut.gp")]
+    pull_down = [name for name in trace.columns if name.startswith("v(xdut.gn")]
+    if not pull_up or not pull_down:
+        raise WaveformError(f"{trace.source}: the main leg gates are not saved")
+    margin = HIZ_GATE_SHARE * vddio
+    supply = trace["v(vddio)"]
+
+    def released(index):
+        return (all(trace[name][index] > supply[index] - margin for name in pull_up) and
+                all(trace[name][index] < margin for name in pull_down))
+
+    still_driven = [time for index, time in enumerate(trace.time) if release <= time <= loss and not released(index)]
+    if not still_driven:
+        raise WaveformError(f"{trace.source}: the pad is never driven before VDD is lost")
+    released_at = first_time(trace, released, still_driven[-1], removed)
+    if released_at is None:
+        raise WaveformError(f"{trace.source}: the pad is still driven when VDDIO is removed")
+    figures["hiz_ns"] = max(0.0, released_at - loss) * 1e9
+    figures["vdd_at_release_v"] = value_at(trace.time, trace["v(vdd)"], released_at)
+    return figures
+
+
+BENCHES = {"por": por, "powerup": powerup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m zqpad.powerup {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading the {argv[1]} waveforms in {folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except WaveformError as problem:
+        print(f"zqpad: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
