@@ -28,9 +28,12 @@ First review
      - ``por`` block with a VDD-present detector in the VDDIO domain that forces
        every shifter off below about 1.2 V. The search logic resets
        asynchronously.
-     - Asynchronous reset built and covered by ``tests/rtl/zq_search_tb.sv``
-       (enables drop with ``rst_n`` and no clock edge), passing. ``por`` and the
-       power-up testbench are not built and stand on the pending list.
+     - Asynchronous reset covered by ``tests/rtl/zq_search_tb.sv``, passing.
+       ``por`` forces every shifter off, and the ``powerup`` testbench runs
+       VDDIO first with the clock stopped. ``iddio_novdd_ua`` is at most
+       0.018 uA at the four corners. ``pad_leak_ua`` misses its 1 uA row (1.43
+       to 10.1 uA, a capacitive spike as the leg drivers wake) and stands on
+       the pending list.
    * - 2
      - Reset is released while VDDIO ramps through 2.0 V. The switch share of
        each sub-leg is about 2.2 times its 3.3 V value, so both halves end near
@@ -49,10 +52,10 @@ First review
      - No mux in the signal path. Two NMOS pairs share the loads, pair A for ZQ
        against the upper tap and pair B for the midpoint against the lower tap,
        selected by their tails.
-     - Topology built (``ip/preamp.spice``). The ``cal`` crossing run at that
-       corner is not run yet and stands on the pending list. A comparator
-       block testbench at that crossing, run outside the repository, decided 12
-       of 13 checks of 2 mV and missed one right after a 200 mV input.
+     - Topology built (``ip/preamp.spice``). ``make crossings`` at that corner
+       (doc/crossings.rst): ``cal`` gives codes 18 and 18 and 49.94 and
+       50.08 ohm, and the ``comparator`` testbench decides all 9 recovery cases
+       correctly.
    * - 4
      - The 50 MHz ripple is five times the clock, so a free start offset decides
        whether any strobe meets a supply edge, and a square added above 1.98 V
@@ -81,10 +84,10 @@ First review
      - 2.5 mV (1 sigma) input-referred for each pair with the latch. Divider
        switch below 0.05% of the string.
      - Divider switch 0.046% at slow (a divider block testbench run outside the
-       repository). Pair offset is
-       only a Pelgrom estimate so far (2.0 mV at slow). The mismatch samples of
-       ``cal`` run in CI at slow and fast. The offset testbench of each pair is
-       not built and stands on the pending list.
+       repository). The ``comparator`` testbench, 20 samples each: at slow
+       1 sigma 3.24 mV (pair A) and 2.85 mV (pair B), largest 7.52 mV, which
+       misses the 7.5 mV row; at fast 2.34 and 1.97 mV, largest 5.52 mV. The
+       row stands on the pending list.
    * - 7
      - ``.noise`` through a fully-on nfet_g5v0d10v5 reads low or nan in this
        kit, so the model's noise term would be wrong or missing.
@@ -186,3 +189,66 @@ Second review
        ripple at tt and slow, once 1 pF capacitors held the taps. The model sweep
        of thresholds and leg ratio is not built and stands on the pending
        list.
+
+Second review of the plan for stages 2 and 3
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 2.1
+     - The planted model fault (a divider unit moved between the halves) moves
+       no impedance or code row, and the model reads the same faulted taps.
+     - high
+     - A ``model_fit`` bench with rows on both tap ratios, and the fault aimed
+       at it.
+     - Not built (stage 3). It stands on the pending list.
+   * - 2.2
+     - The model took its offset and leg ratio from other benches' results,
+       and used a sigma as the offset of one nominal run.
+     - medium
+     - Each model bench runs its own block simulations, and compares a nominal
+       run with the systematic offset only.
+     - Not built (stage 3). It stands on the pending list.
+   * - 2.3
+     - At slow the strobe sees VDD - VSSD at 1.47 V for 10 ns, so a ``por``
+       tripping in the old 1.0 to 1.5 V band turns every shifter off at each
+       strobe.
+     - medium
+     - Both thresholds at 1.35 V or below, above the shifters' headroom, and no
+       trip on a 20 ns dip to 1.35 V.
+     - ``por`` testbench: thresholds 1.195 to 1.287 V over the four corners,
+       shifters flip down to 1.093 V at slow_cold, no trip on the dip or the
+       strobe dips. ``cal`` at slow with ``por`` gives codes 22 and 22,
+       ``ripple`` at slow 0 and 0 LSB (``signoff sim``, legs extracted).
+   * - 2.4
+     - VDD first, then ``rst_n`` released while VDDIO ramps, freezes codes near
+       40 ohm; the ``powerup`` bench ran only one order.
+     - medium
+     - The sequencing rule in the README and the datasheet. ``powerup`` runs
+       both orders. The VDDIO-valid detector is left for later.
+     - ``powerup`` runs both orders in one transient. With VDD first the VDDIO
+       current stays below 0.04 uA with ``rst_n`` low. The detector stands on
+       the pending list.
+   * - 2.5
+     - The CI count missed runs, and ``legs.toml`` ran after
+       ``zq_driver.toml``.
+     - medium
+     - Count corrected, faults aimed at short benches, ``legs.toml`` beside
+       ``zq_driver.toml``, one extracted calibration timed first.
+     - ``make signoff`` starts both configurations at once. One extracted
+       ``cal`` at tt took 334 s of CPU alone. The CI run time is in the
+       README.
+
+The replica rows and the midpoint clamp lie under one isolation region, and
+the planted fault that moves RPD out of it is caught by LVS of ``legs``.
+``replica_ratio`` is met at every corner (at most 2.9e-5%) and in 10 samples at
+tt (at most 0.123%), extracted, and the hand estimate of the wiring in
+doc/layout.rst gives 0.223 ohm on the worst pad path and 0.083 ohm on each
+midpoint half.

@@ -252,63 +252,69 @@ Net capacitance
 
 The pre-driver was sized against the wire loads reserved for each net
 (0.15 fF/um of length plus 0.5 fF a via stack). A 100 um feed with two via
-stacks stays at the top level, and the table compares the rest of each
-reservation with the total capacitance that the extraction gives the drawn net
-(all capacitors on the net, to rails and to other nets). Nets with no
-reservation show 0. Every figure is from the extracted layout, made by
-``signoff extract signoff/legs.toml legs`` and tabulated by
+stacks stays at the top level in ``ip/zq_driver.spice``, and the rest of each
+reservation is the subcircuit ``legs_wireload`` in ``ip/legs_wireload.spice``,
+which the ``shift`` testbench adds to the schematic legs. The table compares
+that rest with the total capacitance that the extraction gives the drawn net
+(all capacitors on the net, to rails and to other nets). Every extracted figure
+is from ``signoff extract signoff/legs.toml legs``, tabulated by
 ``python3 scripts/net_caps.py``.
 
-========  ====================  =============  =============  ==============  =======
+The first reservations came from the floorplan estimate of 4.5 um and one via
+stack a sub-leg. Every drawn signal net exceeded them, by 2.6 to 10 times on
+the main gates (for example gp0 49.0 fF against 4.7 fF and gp_base 200.8 fF
+against 56.4 fF) and pad 977 fF against 276 fF, because a bit's four rows span
+about 330 um and the pad collects the contacts of 344 sub-legs. The
+reservations were raised to the extracted figure plus about 10%, each pull-down
+gate taking the length of its pull-up twin, and the lengths below are
+equivalent lengths. With them, the ``shift`` testbench gives 0.022 ns at the
+slow corner (``signoff sim signoff/zq_driver.toml shift --corner slow``), and
+the ``data`` testbench with the extracted legs gives a delay of 2.70 ns and a
+duty cycle of 51.1% at slow (``signoff sim signoff/zq_driver.toml data
+--corner slow``). The replica gates and the clamp are static while data is
+driven and have no reservation.
+
+========  ====================  =============  =============  ==============  ==========
 Net       Length in block (um)  Vias in block  Reserved (fF)  Extracted (fF)  Status
-========  ====================  =============  =============  ==============  =======
-pad       700                   342            276.0          977.0           exceeds
-zq        294                   41             64.6           106.7           exceeds
-mid       487                   84             115.0          243.9           exceeds
-gp_base   216                   48             56.4           200.8           exceeds
-gp0       18                    4              4.7            49.0            exceeds
-gp1       36                    8              9.4            61.3            exceeds
-gp2       72                    16             18.8           91.2            exceeds
-gp3       144                   32             37.6           132.8           exceeds
-gp4       288                   64             75.2           207.9           exceeds
-gn_base   216                   48             56.4           179.8           exceeds
-gn0       18                    4              4.7            47.0            exceeds
-gn1       36                    8              9.4            58.8            exceeds
-gn2       72                    16             18.8           87.4            exceeds
-gn3       144                   32             37.6           126.1           exceeds
-gn4       288                   64             75.2           194.9           exceeds
-r1g_base  0                     0              0.0            50.6            exceeds
-r1g0      0                     0              0.0            24.9            exceeds
-r1g1      0                     0              0.0            27.5            exceeds
-r1g2      0                     0              0.0            34.0            exceeds
-r1g3      0                     0              0.0            42.9            exceeds
-r1g4      0                     0              0.0            58.1            exceeds
-r2g_base  0                     0              0.0            50.6            exceeds
-r2g0      0                     0              0.0            24.9            exceeds
-r2g1      0                     0              0.0            27.5            exceeds
-r2g2      0                     0              0.0            33.9            exceeds
-r2g3      0                     0              0.0            42.9            exceeds
-r2g4      0                     0              0.0            58.1            exceeds
-rdg_base  0                     0              0.0            46.0            exceeds
-rdg0      0                     0              0.0            25.9            exceeds
-rdg1      0                     0              0.0            27.5            exceeds
-rdg2      0                     0              0.0            33.6            exceeds
-rdg3      0                     0              0.0            41.7            exceeds
-rdg4      0                     0              0.0            55.6            exceeds
-clamp     0                     0              0.0            1.4             exceeds
+========  ====================  =============  =============  ==============  ==========
+pad       6030                  342            1075.5         977.0           within
+zq        650                   41             118.0          106.7           within
+mid       1510                  84             268.5          243.9           within
+gp_base   1320                  48             222.0          200.8           within
+gp0       350                   4              54.5           49.0            within
+gp1       430                   8              68.5           61.3            within
+gp2       620                   16             101.0          91.2            within
+gp3       870                   32             146.5          132.8           within
+gp4       1320                  64             230.0          207.9           within
+gn_base   1320                  48             222.0          179.8           within
+gn0       350                   4              54.5           47.0            within
+gn1       430                   8              68.5           58.8            within
+gn2       620                   16             101.0          87.4            within
+gn3       870                   32             146.5          126.1           within
+gn4       1320                  64             230.0          194.9           within
+r1g_base  0                     0              0.0            50.6            unreserved
+r1g0      0                     0              0.0            24.9            unreserved
+r1g1      0                     0              0.0            27.5            unreserved
+r1g2      0                     0              0.0            34.0            unreserved
+r1g3      0                     0              0.0            42.9            unreserved
+r1g4      0                     0              0.0            58.1            unreserved
+r2g_base  0                     0              0.0            50.6            unreserved
+r2g0      0                     0              0.0            24.9            unreserved
+r2g1      0                     0              0.0            27.5            unreserved
+r2g2      0                     0              0.0            33.9            unreserved
+r2g3      0                     0              0.0            42.9            unreserved
+r2g4      0                     0              0.0            58.1            unreserved
+rdg_base  0                     0              0.0            46.0            unreserved
+rdg0      0                     0              0.0            25.9            unreserved
+rdg1      0                     0              0.0            27.5            unreserved
+rdg2      0                     0              0.0            33.6            unreserved
+rdg3      0                     0              0.0            41.7            unreserved
+rdg4      0                     0              0.0            55.6            unreserved
+clamp     0                     0              0.0            1.4             unreserved
 VDDIO     0                     0              0.0            2408.4          supply
 VSSD      0                     0              0.0            4045.5          supply
 VSSA      0                     0              0.0            860.0           supply
-========  ====================  =============  =============  ==============  =======
-
-Every signal net exceeds its reservation. The main gate nets carry 2.6 to 10
-times their reservation, because each bit spans four rows about 330 um apart
-and the trunk that joins them is longer than the whole reservation of the
-smaller bits. The pad net carries 977 fF against 276 fF, most of it the pad-end
-contacts of the 344 main sub-legs and their straps. The reservations of the
-main gate nets and the pad must be raised and the ``shift`` and ``delay`` rows
-run again, or the pre-driver resized. The replica gates and the clamp are
-static during calibration and carry no reservation.
+========  ====================  =============  =============  ==============  ==========
 
 Checks
 ------

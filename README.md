@@ -11,7 +11,13 @@ The legs are reserved a parasitic budget at schematic level. Every leg gate,
 every pre-driver net and the pad net carry an estimated wire capacitance
 (`ip/wireload.spice`, instanced in `ip/zq_driver.spice` beside the blocks it
 loads, with the routed length and via count of each estimate), and the
-pre-driver is sized against that load.
+pre-driver is sized against that load. The leg arrays with their replicas are
+now drawn (`layout/legs.py`, see doc/layout.rst), so every whole-driver
+testbench simulates them extracted. Their wiring replaces the reservations
+inside the block (`ip/legs_wireload.spice`), and the `shift` testbench compares
+the two.
+
+![The drawn legs](doc/legs.png)
 
 ```
  din, oe ──► ls_data ─► bbm ─► leg_driver x6 ─┬─► main pull-up (VDDIO) ─┐
@@ -26,35 +32,42 @@ pre-driver is sized against that load.
 
 ## Results
 
-Figures from `signoff run signoff/zq_driver.toml`, the run that `make test`
-makes. Every figure is from the schematic (no layout is extracted yet), at the
-typical corner, with the worst of the four corners (tt, slow, fast, slow_cold)
-beside it.
+Figures from `signoff run signoff/zq_driver.toml` in the CI run of
+2026-12-24 (`.ci/run` on a clean clone), the run that `make test` makes. The
+drawn legs are simulated extracted (capacitance only) and every other block
+from its schematic. The typical corner is beside the worst of the four corners
+(tt, slow, fast, slow_cold). The run ends SIGNOFF OPEN, 30 of 38 rows met, and
+`signoff run signoff/legs.toml` ends SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| pad swing at 50 MHz into 10 pF (`function_tt`) | at least 90% | 99.999% | 99.999% (slow) |
+| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.996% (slow) |
 | calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.12 ohm | 49.21 ohm (fast) |
 | calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.83 ohm | 51.22 ohm (slow) |
-| pull-up and pull-down codes | 4 to 27 | 16 and 16 | 22 and 22 (slow), 11 and 11 (fast) |
-| codes under mismatch, 10 samples at slow and at fast | 4 to 27 | | 10 to 23 |
+| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 22 |
 | cycles from reset release to `done` | at most 40 | 16 | 16 |
-| code shift under ripple and bounce, both polarities | at most 1 LSB | 0 and 0 | 0 and 0 |
-| core-to-pad delay, worse edge | at most 4 ns | 2.01 ns | 2.55 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 50.76% | 51.07% (slow_cold) |
-| idle VDDIO current | at most 1 uA (tt only) | 0.0032 uA | |
-| untrimmed impedance at code 16, pull-up and pull-down | reported | 50.02 and 50.00 ohm | 40.37 to 61.04 ohm |
-| `cal_err` and `done` cycles with ZQ open and with ZQ shorted (tt only) | 1, at most 40 | 1 and 16, 1 and 16 | |
+| code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 1 and 1 (fast) |
+| core-to-pad delay, worse edge | at most 4 ns | | 2.70 ns (slow) |
+| duty cycle at 50 MHz | 45 to 55% | | 51.13% (slow) |
+| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.022 ns |
+| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.040 uA | |
+| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.195 to 1.287 V |
+| VDDIO current with VDD absent (`powerup`) | at most 1 uA | | 0.018 uA (slow) |
+| pad current before `done` (`powerup`) | at most 1 uA | | 3.05 to 9.07 uA, unmet |
+| comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 7.52 mV (slow), unmet |
+| comparator recovery errors | 0 | 0 | 0 |
+| replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5%, 0.123% in 10 samples |
 
-The rows on the extracted delay shift, the model and the logic flow are not
-built yet. With them open the run ends SIGNOFF OPEN, and `signoff/pending` says
-why for each.
+The rows of the model, the logic bench, the reset test and the flow are not
+built. They and the two unmet rows stand in `signoff/pending` with their
+reasons.
 
 ## Set-up
 
 ```
 make sim     # one calibration at the typical corner: codes, impedances, done cycles
 make test    # unit tests, signoff run on every configuration in signoff/, open items
+make crossings   # outside CI: each block's shortest testbench at the crossings
 ```
 
 `make sim` runs `signoff sim signoff/zq_driver.toml cal --corner tt`, so the
@@ -70,6 +83,8 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | Icarus Verilog 13 | the search logic, compiled for d_cosim and tested |
 | SKY130 PDK (`sky130A` under `$PDK_ROOT`) | `sky130_fd_pr` devices and `sky130_fd_sc_hd` buffers |
 | Python 3 with pytest | bench figures (`zqpad/`) and their tests; matplotlib for `scripts/plot_cal.py` |
+| KLayout (`klayout.db` in Python 3) | draws the legs (`layout/legs.py`) and their picture |
+| Magic and Netgen | DRC, extraction and LVS of the drawn legs, run by `signoff` |
 | GNU make | the targets above |
 
 ## Ports
@@ -87,7 +102,10 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | done, cal_err | output | VDD | calibration finished; a search ended at code 0 or 31 |
 | code_pu[4:0], code_pd[4:0] | output | VDD | final codes |
 
-`rst_n` must stay low until VDDIO has settled within 3.0 to 3.6 V. A
+VDDIO must be within 3.0 to 3.6 V before `rst_n` rises, so `rst_n` must stay
+low until VDDIO has settled. Either supply may come up first: while VDD is
+below about 1.2 V, `por` holds every level shifter off, so the pad is at high
+impedance and no replica conducts. A
 calibration that runs on a ramping VDDIO freezes a code that is too strong once
 VDDIO settles, and nothing recalibrates it.
 
@@ -106,16 +124,21 @@ replicas' conductance.
 
 ## Run time
 
-Both figures depend on the machine. They were measured once with
-`/usr/bin/time` on an 8-core AMD EPYC machine.
+Measured with `/usr/bin/time` on an 8-core machine; both depend on the machine.
 
-| Run | Wall time | Memory |
-|---|---|---|
-| one calibration transient at tt (`tb/cal.sp`), one ngspice thread | 144 s | 1.1 GB |
-| CI (`.ci/run` on a clean clone with an empty HOME, including package installs), 8 cores | 19 min 0 s | |
+| Run | Wall time | CPU time | Memory |
+|---|---|---|---|
+| one calibration at tt with the extracted legs (`signoff sim ... cal --corner tt --samples 0`), alone | 334 s | 333 s | 0.9 GB |
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) | 66 min 3 s | 29,986 s | 0.9 GB |
+| `signoff run signoff/legs.toml`, within CI | about 5 min | | |
+
+CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
+`signoff/pending` records.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/layout.rst`: the drawn legs, their wiring resistance and net capacitance.
+- `doc/crossings.rst`: the crossing runs and their results.
 - `signoff/pending`: every figure not yet met and every part not yet built.
