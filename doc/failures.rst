@@ -60,7 +60,9 @@ strobe. With it, the threshold under ripple moved by less than the 0.25 mV
 step of a block sweep at tt and slow, run outside the repository. The
 capacitors were later removed, because they held the previous input (see
 "Comparator kept the previous input on its taps"), and the ``ripple`` bench is
-the check that the code still holds under ripple without them.
+the check that the code still holds under ripple without them. In the CI run
+with the legs extracted, both codes shift by 1 LSB at fast, which meets the
+1 LSB row with no margin; they shifted by 0 with the capacitors.
 
 Preamplifier gain at the slow corner
 ------------------------------------

@@ -5,6 +5,8 @@ import pytest
 from zqpad import powerup
 from zqpad.waveform import WaveformError
 
+from test_zqpad import write_table
+
 VDD = 1.8
 VDDIO = 3.3
 
@@ -22,13 +24,6 @@ def pwl(time, points):
         (t0, v0), (t1, v1) = points[index], points[index + 1]
         values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
     return values
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
-    return path
 
 
 # Detector bench
