@@ -86,8 +86,11 @@ First review
      - Divider switch 0.046% at slow (a divider block testbench run outside the
        repository). The ``comparator`` testbench, 20 samples each: at slow
        1 sigma 3.24 mV (pair A) and 2.85 mV (pair B), largest 7.52 mV, which
-       misses the 7.5 mV row; at fast 2.34 and 1.97 mV, largest 5.52 mV. The
-       row stands on the pending list.
+       missed the 7.5 mV row. With the latch input pair at 8/0.6 (from 4/0.3),
+       ``signoff sim signoff/zq_driver.toml comparator --corner slow`` and
+       ``--corner fast`` give 1 sigma 2.24 and 1.86 mV at slow, largest
+       5.00 mV, and 1.81 and 1.43 mV at fast, largest 4.02 mV (schematic), so
+       the row is met. Recovery errors stay 0 at all four corners.
    * - 7
      - ``.noise`` through a fully-on nfet_g5v0d10v5 reads low or nan in this
        kit, so the model's noise term would be wrong or missing.

@@ -110,8 +110,23 @@ With ngspice's default truncation-error tolerance and a 0.5 ns step, the latch
 resolved 10 mV inputs the wrong way while the preamplifier outputs had the
 right sign. A 0.02 ns step decided them correctly. The ``comparator`` bench
 sets ``trtol=1``, which agreed with the 0.02 ns run within 0.001 mV of the
-threshold at a fifth of its run time. The whole-driver benches have not been
-checked against ``trtol=1`` yet, which the pending list records.
+threshold at a fifth of its run time. The whole-driver benches already run at
+``trtol=1``, because ngspice lowers the tolerance to 1 whenever a circuit holds
+XSPICE devices (the bridges and the d_cosim search logic), and says so in every
+``cal``, ``ripple``, ``data``, ``idle``, ``zq_fault`` and ``powerup`` log of the
+CI run (``Reducing trtol to 1 for xspice 'A' devices``).
+
+Comparator offset shared by both pairs
+--------------------------------------
+
+In the first CI run one of 20 samples at slow read 7.52 mV against the 7.5 mV
+row, with 1 sigma 3.24 mV for pair A and 2.85 mV for pair B. The two pairs'
+offsets correlated at 0.84, so most of the spread sat in the loads and the
+latch that both pairs share. Loads drawn at four times the area (2/114 in place
+of 1/57) left it unchanged within the sampling spread (3.62 and 3.00 mV, largest
+9.01 mV at slow), so they were put back. The latch input pair went from 4/0.3 to
+8/0.6, which brought 1 sigma to 2.24 and 1.86 mV and the largest to 5.00 mV at
+slow (4.02 mV at fast), with no recovery error at any corner.
 
 Power-on detector spread over the corners
 -----------------------------------------
@@ -186,3 +201,45 @@ squares after their end, and ``ripple`` starts them just before its second
 calibration. With a 5 ns largest step, the ``idle`` run at tt went from 8,452
 to 4,182 time points and from 501 to 366 s of CPU on a loaded machine, with the
 same current within 0.1%.
+
+CI time over its aim
+--------------------
+
+The CI run with the extracted legs took 66 min 3 s on 8 cores and 29,986 s of
+CPU against aims of 30 min and 12,000 s. Three attempts were made on the long
+transients, each without dropping a run, a corner or a sample.
+
+1. Quiet testbenches start the ripple squares after their end, and every
+   calibration runs with a 5 ns largest step (the entry above). This roughly
+   halved the time points of the quiet runs.
+2. The KLU sparse solver was tried on one calibration and gave no speedup,
+   because the matrix factor is under a fifth of the analysis time. It is not
+   used.
+3. Simulator tolerances were measured on one calibration at fast, alone on the
+   machine. The truncation-error tolerance has no effect, because ngspice
+   already lowers it to 1 for a circuit with XSPICE devices. Device bypass cut
+   the analysis by 17% but moved the comparator's thresholds by 0.5 mV at slow,
+   so it is not used. Gear integration took 31% more iterations. Ripple
+   squares with smooth edges and no breakpoints saved 5% and would change the
+   stimulus, so they were not kept. A charge tolerance of 1e-13 C cut the time
+   points by 43% but moved the fast calibration from codes 11 and 11 to 12 and
+   13, and 1e-12 C decided a 2 mV recovery case of the ``comparator`` bench
+   wrongly. A charge tolerance of 3e-14 C cut the time points from 5,469 to
+   4,023 and the CPU time from 329 to 266 s, left the codes and impedance at
+   fast and slow unchanged (within 0.001 ohm) and the comparator thresholds
+   within 0.001 mV. It is set for every bench in ``signoff/zq_driver.toml``.
+   With it, the quiet calibration of ``ripple`` at fast lands on code 11
+   instead of 10 and the shift reads 0 LSB instead of 1, which shows that the
+   fast pull-up threshold lies within the simulator's tolerance of a code
+   boundary.
+
+Two costs stay, whatever the step control. Every run that holds the legs spends
+about 60 to 75 s of CPU before the analysis starts, because ngspice expands the
+kit's device subcircuit, with all its model bins, once for each of the 473
+thick-oxide sub-leg devices (the schematic legs cost the same 51 s of
+expansion as the extracted ones, and the cost grows faster than the device
+count). The lock's run table holds about 50 such runs and about 50 calibration
+equivalents at 200 to 270 s each. Beside seven other runs a calibration also
+takes about 1.7 times its CPU time alone (580 s against 333 s), because the
+runs compete for the shared cache and memory. The CI time therefore stays on
+the pending list with the figure of the last CI run.

@@ -10,9 +10,9 @@ Xckp strobe clk VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xtail tail strobe VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 4/0.3: 4.3 mV pair mismatch, small Cgs to limit kickback into the 74 kohm loads
-Xinp dp inp tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinn dn inn tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/0.6: about 2.2 mV pair mismatch, shared by both preamplifier pairs, so its area sets their common offset
+Xinp dp inp tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xinn dn inn tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled pair
 Xnp xp xn dp VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
