@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
 CROSSING_BENCHES := predriver_path untrimmed comparator por cal
 
-.PHONY: all rtl netlists layout sim test unit signoff crossings clean
+.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms clean
 
 all: rtl netlists layout
 
@@ -51,6 +51,19 @@ signoff: all
 test: all unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Draw the model's mismatch histograms and drift, outside CI
+histograms: all
+	$(PYTHON) -m model.histograms
+	$(PYTHON) scripts/plot_model.py
+
+# Regenerate the logic bench cases from the model
+cases:
+	$(PYTHON) scripts/gen_logic_cases.py
+
+# Route the search logic outside signoff
+flow:
+	$(PYTHON) -m zqpad.flow
 
 # Run the crossings outside CI, four at a time, and collect every figure
 crossings: all

@@ -74,9 +74,11 @@ First review
      - low
      - The analog enables come only from clocked states. A missing-clock
        timeout is a later feature.
-     - ``tests/rtl/zq_search_tb.sv`` releases reset with no clock and finds
-       every enable low, passing. The timeout is not built and stands on the
-       pending list.
+     - The ``logic`` bench (``python3 -m zqpad.logic``, RTL in Icarus)
+       releases reset with the clock stopped for 1 us in each of its 12 cases
+       and finds every enable, ``done`` and ``cal_err`` low, with failures = 0
+       (``signoff sim ... logic --corner tt``). The timeout is not built and
+       stands on the pending list.
    * - 6
      - The comparator offset budget was 0.6%, but a gain of 3 with a 10 mV latch
        gives 13.5 mV (3 sigma), 1.8% of the pull-up resistance at slow.
@@ -97,7 +99,12 @@ First review
      - medium
      - Noise taken from the preamplifier inputs with the real tap and a source
        resistance, switch noise added as 4kT·Ron and labelled an estimate.
-     - Part of the model, which is not built. It stands on the pending list.
+     - The model's ``.noise`` run uses the real taps and the replica source
+       resistance, with the switch share as a noiseless resistor, and adds
+       4kT·Ron over the preamplifier's noise bandwidth as a labelled estimate.
+       A negative, nan or infinite density fails the bench, which
+       ``tests/test_model.py`` checks. v_n is 155 to 274 uV over the corners
+       (``signoff sim ... model``, schematic preamplifier).
    * - 8
      - With a base of 8 LSB the stacked quantisation of RPU2 and RPD, the taps,
        the replica terms and the ripple reach +15.4% at the fast corner (57.7
@@ -136,7 +143,11 @@ First review
      - medium
      - The keep sense is inverted in the pull-down phase.
      - ``tests/rtl/zq_search_tb.sv`` runs both phases to codes 20 and 11, and 7
-       and 24, passing.
+       and 24, passing. The ``logic`` bench checks the trial code and the keep
+       decision of both phases against the model at every cycle, and the
+       planted fault that leaves the sense unflipped in the pull-down phase
+       gives failures = 174 on a patched copy (``signoff sim``); in CI it is a
+       ``[[fault]]`` entry aimed at ``logic_bench``.
 
 Second review
 -------------
@@ -211,14 +222,23 @@ Second review of the plan for stages 2 and 3
      - high
      - A ``model_fit`` bench with rows on both tap ratios, and the fault aimed
        at it.
-     - Not built (stage 3). It stands on the pending list.
+     - ``model_fit`` prints both taps and the rows ``tap_hi_ratio`` and
+       ``tap_lo_ratio`` judge them (0.50430 and 0.49530 at tt, schematic
+       divider). The fault ``divider_unit_moved`` moved ``tap_hi_ratio`` to
+       0.51329 at tt on a patched copy (``signoff sim``), and is a ``[[fault]]``
+       entry of the CI run.
    * - 2.2
      - The model took its offset and leg ratio from other benches' results,
        and used a sigma as the offset of one nominal run.
      - medium
      - Each model bench runs its own block simulations, and compares a nominal
        run with the systematic offset only.
-     - Not built (stage 3). It stands on the pending list.
+     - Each model bench runs its own DC runs of the legs and the divider, a
+       threshold transient and ``.noise``, each in its own folder, and compares
+       one quiet transistor calibration with the systematic offsets only.
+       ``code_error_lsb`` was 0, 1, 0 and 0 at tt, slow, fast and slow_cold
+       (``signoff sim ... model``, extracted legs); the CI run gives the
+       figures of record.
    * - 2.3
      - At slow the strobe sees VDD - VSSD at 1.47 V for 10 ns, so a ``por``
        tripping in the old 1.0 to 1.5 V band turns every shifter off at each

@@ -243,3 +243,39 @@ equivalents at 200 to 270 s each. Beside seven other runs a calibration also
 takes about 1.7 times its CPU time alone (580 s against 333 s), because the
 runs compete for the shared cache and memory. The CI time therefore stays on
 the pending list with the figure of the last CI run.
+
+Reset held low from time zero was no edge
+-----------------------------------------
+
+The first logic testbench declared ``rst_n`` low in its declaration. Icarus
+applies that value before any process starts, so the asynchronous reset branch
+never ran, and the first case gave 134 failures with every output unknown. The
+testbench now leaves ``rst_n`` unknown at power-on and then drives it low,
+which is a falling edge, as the reset test does.
+
+No case ended the pull-down search alone at an end of the range
+---------------------------------------------------------------
+
+With the first ten cases of the logic bench, a search logic whose ``cal_err``
+ignored ``rpd_code`` passed, because only the ZQ cases reached code 0 or 31 and
+in those the pull-up search did too. Two cases were added with pair B stuck low
+and stuck high, which end the pull-down search at 0 and 31 with the pull-up at
+16. The logic bench reports 5 failures against that slip.
+
+Planted divider fault first dropped two units
+---------------------------------------------
+
+``scripts/gen_divider.py`` pairs the two halves with ``zip`` when it
+interleaves them. Moving one unit makes the halves 72 and 74 units long, so the
+first version of the planted fault silently dropped the last two lower units,
+the one to VSSA among them. The patch now appends the leftover lower units
+after the loop, and the faulted copy keeps all 147 units with the lower end on
+VSSA.
+
+Model's threshold transient ended before its last decision
+----------------------------------------------------------
+
+The first threshold deck of the model stopped one clock period after the last
+ramp strobe, so the rising edge that reads that decision was missing and the
+comparator reader refused the run. The ramp mark now falls at the end of the
+last ramp, and the run goes on 1.5 periods past it.

@@ -1,0 +1,137 @@
+"""Calibration equations"""
+
+from dataclasses import dataclass, field
+
+BASE_LSB = 12
+BITS = 5
+TRIAL = 1 << (BITS - 1)
+TOP_CODE = (1 << BITS) - 1
+MAIN_PER_REPLICA = 4
+SETTLE_CYCLES = 3
+TEMPERATURES = (-40.0, 27.0, 85.0)
+CALIBRATION_TEMPERATURE = 27.0
+
+
+@dataclass(frozen=True)
+class Parameters:
+    vddio: float
+    r_zq: float
+    g_sub: float
+    k_hi: float
+    k_lo: float
+    v_os_a: float = 0.0
+    v_os_b: float = 0.0
+    v_n: float = 0.0
+    a_a: float = 0.0
+    a_b: float = 0.0
+    dv: float = 0.0
+    e_ratio: float = 0.0
+    # Pull-down sub-leg conductance; zero takes g_sub, as the logic cases do
+    g_sub_pd: float = 0.0
+
+    @property
+    def g_pd(self):
+        return self.g_sub_pd if self.g_sub_pd > 0 else self.g_sub
+
+
+@dataclass
+class Result:
+    code_pu: int
+    code_pd: int
+    decisions: list = field(default_factory=list)
+    done_cycles: int = 0
+    cal_err: bool = False
+
+
+def replica_conductance(code: int, g_sub: float) -> float:
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} outside 0 to {TOP_CODE}")
+    return (BASE_LSB + code) * g_sub
+
+
+def main_conductance(code: int, g_sub: float, e_ratio: float = 0.0) -> float:
+    return MAIN_PER_REPLICA * replica_conductance(code, g_sub) * (1.0 + e_ratio)
+
+
+def impedance(code: int, g_sub: float, e_ratio: float = 0.0) -> float:
+    return 1.0 / main_conductance(code, g_sub, e_ratio)
+
+
+def zq_voltage(p: Parameters, code: int) -> float:
+    conductance = replica_conductance(code, p.g_sub)
+    return p.vddio * p.r_zq * conductance / (1.0 + p.r_zq * conductance)
+
+
+def midpoint_voltage(p: Parameters, code_pu: int, code: int) -> float:
+    pull_up = replica_conductance(code_pu, p.g_sub)
+    pull_down = replica_conductance(code, p.g_pd)
+    return p.vddio * pull_up / (pull_up + pull_down)
+
+
+def pull_up_keep(p: Parameters, code: int) -> bool:
+    return zq_voltage(p, code) < p.k_hi * p.vddio + p.v_os_a + p.v_n + p.a_a * p.dv
+
+
+def pull_down_keep(p: Parameters, code_pu: int, code: int) -> bool:
+    return midpoint_voltage(p, code_pu, code) > p.k_lo * p.vddio + p.v_os_b + p.v_n + p.a_b * p.dv
+
+
+def _phase(keep, first_cycle, phase, decisions):
+    code = TRIAL
+    trial_bit = TRIAL
+    cycle = first_cycle
+    while trial_bit:
+        kept = keep(code)
+        decisions.append((cycle, phase, code, kept))
+        code = (code if kept else code & ~trial_bit) | (trial_bit >> 1)
+        trial_bit >>= 1
+        cycle += 1
+    return code, cycle
+
+
+def search(p: Parameters) -> Result:
+    # Count rising edges from reset release: edge 1 powers up, three settle
+    decisions = []
+    first_pu = 1 + SETTLE_CYCLES + 1
+    code_pu, cycle = _phase(lambda code: pull_up_keep(p, code), first_pu, "pu", decisions)
+
+    # One edge hands the code to RPU2, then the pull-down bits
+    code_pd, cycle = _phase(lambda code: pull_down_keep(p, code_pu, code), cycle + 1, "pd", decisions)
+
+    # The edge after the last bit raises done
+    cal_err = code_pu in (0, TOP_CODE) or code_pd in (0, TOP_CODE)
+    return Result(code_pu, code_pd, decisions, cycle, cal_err)
+
+
+def conductance_at(temperature: float, points: dict) -> float:
+    """Quadratic through the sub-leg conductance at three temperatures."""
+    if len(points) != 3:
+        raise ValueError(f"need the conductance at three temperatures, got {sorted(points)}")
+    total = 0.0
+    for t_i, g_i in points.items():
+        weight = 1.0
+        for t_j in points:
+            if t_j != t_i:
+                weight *= (temperature - t_j) / (t_i - t_j)
+        total += weight * g_i
+    return total
+
+
+def drift(code: int, points: dict, e_ratio: float = 0.0, steps: int = 125):
+    """Impedance over -40 to 85 C at a code frozen at 27 C, and the largest change in percent."""
+    low, high = min(points), max(points)
+    reference = impedance(code, conductance_at(CALIBRATION_TEMPERATURE, points), e_ratio)
+    curve = []
+    for index in range(steps + 1):
+        temperature = low + (high - low) * index / steps
+        curve.append((temperature, impedance(code, conductance_at(temperature, points), e_ratio)))
+    worst = max(abs(value / reference - 1.0) for _, value in curve) * 100.0
+    return curve, worst
+
+
+def drift_pct(p27: Parameters, points_pu: dict, points_pd: dict) -> float:
+    """Calibrate at 27 C, then the worse drift of the two halves."""
+    result = search(p27)
+    _, pull_up = drift(result.code_pu, points_pu, p27.e_ratio)
+    _, pull_down = drift(result.code_pd, points_pd, p27.e_ratio)
+    return max(pull_up, pull_down)
