@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
 CROSSING_BENCHES := predriver_path untrimmed comparator por cal
 
-.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms clean
+.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms datasheet clean
 
 all: rtl netlists layout
 
@@ -56,6 +56,21 @@ test: all unit signoff
 histograms: all
 	$(PYTHON) -m model.histograms
 	$(PYTHON) scripts/plot_model.py
+
+# Run the datasheet testbenches outside CI, two at a time, then draw its curves
+DATASHEET_RUNS := iv:tt iv:slow iv:fast data:tt data:slow data:fast cal:tt cal:slow cal_current:fast \
+                  untrimmed:tt untrimmed:slow untrimmed:fast untrimmed:slow_cold
+
+datasheet: all
+	mkdir -p build/datasheet
+	@for run in $(DATASHEET_RUNS); do echo $$run | tr ':' ' '; done | \
+	  xargs -P 2 -L 1 sh -c 'signoff sim tb/datasheet.toml $$0 --corner $$1 --samples 0 \
+	    --out build/datasheet/$$0_$$1 > build/datasheet/$$0_$$1.log 2>&1; status=$$?; \
+	    echo "$$0 $$1 exit $$status"; grep -E "^$$0 " build/datasheet/$$0_$$1.log; exit $$status'
+	$(PYTHON) -m zqpad.iv edge build/datasheet/data_fast/spec/data/fast build/datasheet/iv_fast/spec/iv/fast
+	$(PYTHON) scripts/plot_iv.py
+	$(PYTHON) scripts/plot_pad.py
+	$(PYTHON) scripts/plot_sequence.py
 
 # Regenerate the logic bench cases from the model
 cases:

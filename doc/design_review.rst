@@ -132,11 +132,13 @@ First review
      - medium
      - res_high_po 2.85 um wide and 37 um long, on the pad side, with its
        substrate capacitance counted in the pad load.
-     - Sizes built. A sub-leg block testbench at fast, run outside the
-       repository, gives 0.14 mA/um in
-       calibration and 0.27 mA/um at the start of an edge (DC with the pad at
-       the opposite rail). The figure from the ``cal`` and ``data`` testbenches
-       goes into the datasheet, which is not built.
+     - Sizes built. At fast the worst replica sub-leg in calibration carries
+       0.437 mA, 0.153 mA/um (``signoff sim tb/datasheet.toml cal_current
+       --corner fast``), and the worst main sub-leg at the rising data edge
+       0.702 mA, 0.246 mA/um (``data`` and ``iv`` at fast, ``python3 -m
+       zqpad.iv edge``), with a DC bound of 0.261 mA/um at the opposite rail.
+       All are from runs with the legs extracted, against the kit's 0.5 mA/um,
+       and the datasheet records them under Current density.
    * - 11
      - The search must flip its keep-bit sense between the phases, because pair
        A and pair B see their replica on the same input.

@@ -279,3 +279,16 @@ The first threshold deck of the model stopped one clock period after the last
 ramp strobe, so the rising edge that reads that decision was missing and the
 comparator reader refused the run. The ramp mark now falls at the end of the
 last ramp, and the run goes on 1.5 periods past it.
+
+Pull-down impedance read with the ground bounce on
+--------------------------------------------------
+
+The ``cal`` testbench kept the 0 to 50 mV VSSD bounce running while it held the
+pad at VDDIO/2 after ``done``, and took the pull-down as V(PAD)/I against the
+bench ground. The mean bounce of 25 mV lowered the pull-down current, so
+``r_pd_ohm`` read about 1.5% high: 50.83 against 50.00 ohm from the quiet I-V
+sweep at tt, 49.83 against 49.10 at fast and 51.22 against 50.26 at slow
+(extracted legs, ``signoff sim tb/datasheet.toml cal`` and ``iv``). The pull-up
+agreed within 0.13 ohm. Ripple and bounce now stop at 1740 ns, after ``done``
+and before the pad is driven, so the impedance is measured quietly, as the
+calibration alone is meant to see them.

@@ -5,8 +5,9 @@
 .param ripple=0.1 bounce=0.05
 
 * Ripple on from the start, supply falling at each strobe
+* Both squares stop after done, so the pull-down is measured against a quiet VSSD.
 vgate_rise gate_rise 0 0
-vgate_fall gate_fall 0 1
+vgate_fall gate_fall 0 pwl(0 1 1740n 1 1741n 0)
 
 * Reset released between clock edges
 vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})

@@ -1,0 +1,585 @@
+ZQ-calibrated QSPI output driver
+================================
+
+The driver is the 3.3 V output stage of a quad-SPI flash port on SKY130. At
+start-up it calibrates its pull-up and pull-down halves to 50 ohm against a
+200 ohm resistor on the ZQ pin, so the board trace is source-terminated at every
+process, supply and temperature corner. It then holds its codes and drives the
+pad from the core's ``din`` and ``oe``. You supply a 10 MHz clock, a reset and
+the resistor. Everything else is inside the macro.
+
+Each half of the pad is an array of sub-legs, each a thick-oxide switch in
+series with a res_high_po ballast resistor on the pad side. A fixed base of
+12 LSB and five binary legs (1 to 16 LSB) give 28 LSB, or 50 ohm, at code 16.
+Quarter-scale replicas of both halves sit beside the main arrays and are the
+only parts that the calibration measures.
+
+Figures in this document come from ngspice runs of the transistor netlists.
+The leg arrays are simulated as extracted from their drawn layout (capacitance
+only) and every other block from its schematic. Each figure names the run that
+made it.
+
+Block diagram
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 15
+
+   * - Block
+     - Function
+     - Supply
+   * - ``zq_search``
+     - Two 5-bit successive-approximation searches, pull-up then pull-down, on
+       the 10 MHz clock. Drives ``done``, ``cal_err`` and the code pins.
+     - VDD
+   * - ``ls_static``, ``ls_data``
+     - Level shifters from VDD to VDDIO for every code and enable bit, and for
+       ``din``
+     - VDD, VDDIO
+   * - ``por``
+     - VDD-present detector that forces every level shifter off while VDD is
+       low
+     - VDDIO
+   * - ``bbm``, ``leg_driver``
+     - Break-before-make split of the data into pull-up and pull-down phases,
+       and one gate driver for each leg
+     - VDDIO
+   * - ``legs``
+     - Main pull-up and pull-down arrays, replicas RPU1, RPU2 and RPD (drawn)
+     - VDDIO
+   * - ``divider``
+     - res_high_po string with taps at 0.5045 and 0.4955 of VDDIO, on only
+       during calibration
+     - VDDIO
+   * - ``preamp``, ``latch``, ``bias``
+     - Comparator. Pair A compares ZQ with the upper tap, pair B the replica
+       midpoint with the lower tap, and a StrongARM latch decides on the falling
+       clock edge.
+     - VDD
+
+The signal flow is shown below.
+
+::
+
+    din, oe ──► ls_data ─► bbm ─► leg_driver ─┬─► main pull-up (VDDIO) ──┐
+                                              └─► main pull-down (VSSD) ─┴─► PAD
+    clk, rst_n ─► zq_search ─► codes ─► ls_static ─► replica drivers
+                      ▲                                    │
+                      └── latch ◄── preamp A: ZQ / upper tap ◄── RPU1 ─ ZQ ─ 200 ohm ─ VSSA
+                                    preamp B: mid / lower tap ◄── RPU2 ─ mid ─ RPD ─ VSSA
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 50
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDIO
+     - supply
+     - 3.0 to 3.6 V
+     - Legs, replicas, divider, pre-driver, level-shifter outputs
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Search logic, comparator, bias, level-shifter inputs
+   * - VSSA
+     - ground
+     - analog
+     - Divider, comparator, bias, replicas, return of the ZQ resistor
+   * - VSSD
+     - ground
+     - digital
+     - Logic, level shifters, pre-driver, main pull-down
+   * - PAD
+     - output
+     - VDDIO
+     - To the flash. The bond pad and ESD belong to the pad frame.
+   * - ZQ
+     - analog
+     - VDDIO
+     - 200 ohm 1% to VSSA on the board
+   * - ``din``, ``oe``
+     - input
+     - VDD
+     - Data and output enable from the core
+   * - ``clk``
+     - input
+     - VDD
+     - 10 MHz calibration clock
+   * - ``rst_n``
+     - input
+     - VDD
+     - Active-low reset, asserted asynchronously. Its release starts a
+       calibration.
+   * - ``done``
+     - output
+     - VDD
+     - Calibration finished, codes on the legs
+   * - ``cal_err``
+     - output
+     - VDD
+     - A search ended at code 0 or 31
+   * - ``code_pu[4:0]``, ``code_pd[4:0]``
+     - output
+     - VDD
+     - Final codes, valid while ``done`` is high
+
+Operation
+---------
+
+Reset
+~~~~~
+
+While ``rst_n`` is low every leg and replica is off, the divider and comparator
+are powered down, ``done`` and ``cal_err`` are low and PAD is at high impedance.
+Release ``rst_n`` from a register clocked by ``clk``, and only once VDDIO is
+within its range (see Power-up). The search logic has no release synchroniser,
+so a release near a rising clock edge can start some of its registers a cycle
+before the others. The testbenches release ``rst_n`` a quarter of a cycle
+after a falling edge.
+
+Calibration
+~~~~~~~~~~~
+
+After ``rst_n`` rises, the search logic powers the divider, bias, comparator
+pair A and replica RPU1, and runs the steps below. A trial code changes on the
+rising clock edge, the replica node settles in the high phase, and the latch
+decides on the falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 70
+
+   * - Cycles
+     - Step
+   * - 1
+     - Divider, bias, pair A and RPU1 on, trial code 10000
+   * - 3
+     - Settling of the divider and bias
+   * - 5
+     - Pull-up search, one bit a cycle, until ZQ sits at the upper tap
+   * - 1
+     - RPU1 off, RPU2 at the pull-up code, RPD at trial 10000, pair B on
+   * - 5
+     - Pull-down search, until the RPU2-RPD midpoint sits at the lower tap
+   * - 1
+     - Analog parts off, codes to the main legs, ``done`` rises
+
+``done`` rises on the 16th rising clock edge after the release. The clock must
+be 10 MHz with a 50% duty cycle, because the 50 ns high phase is the settling
+time of each trial. Other clock rates have not been characterised.
+
+Done and calibration error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When ``done`` rises, ``code_pu`` and ``code_pd`` hold the final codes and the
+main legs use them until the next reset. ``cal_err`` rises with ``done`` when
+either search ended at code 0 or 31. That happens when the ZQ resistor is open
+or shorted to VSSA, and the testbench ``zq_fault`` checks both cases at tt. The
+codes still reach the legs, so the pad is driven at the end of its range. Treat
+``cal_err`` as a board fault.
+
+Data
+~~~~
+
+The pad follows ``din`` while ``oe`` is high and ``done`` is high. Inside the
+macro ``oe`` is gated with ``done``, so the pad stays at high impedance during
+calibration even if ``oe`` is already high. The data path is specified at
+50 MHz into 10 pF.
+
+Recalibration
+~~~~~~~~~~~~~
+
+A pulse on ``rst_n`` runs a new calibration. The pad is at high impedance from
+the reset until ``done`` rises again, 16 cycles later. The codes do not follow
+temperature or VDDIO after calibration. Recalibration in idle windows is not
+part of this release.
+
+Power-up
+--------
+
+Either supply may come up first. While VDD is absent or low, the VDD-present
+detector ``por`` holds every level shifter in its off state, so no leg or
+replica conducts and PAD is at high impedance. ``por`` releases the shifters
+when VDD - VSSD rises through a threshold between 1.195 and 1.287 V over the
+four corners (CI run of ``signoff run signoff/zq_driver.toml`` on 2026-12-24),
+and it ignores a 20 ns dip to 1.35 V. You need not sequence the supplies
+against each other.
+
+VDDIO must be within 3.0 to 3.6 V before ``rst_n`` rises. Keep ``rst_n`` low
+until VDDIO has settled. There is no VDDIO-valid detector in this release, and
+a calibration that runs on a ramping VDDIO is not caught. It freezes a code
+that is too strong once VDDIO settles, and nothing recalibrates it until the
+next reset. For scale, at code 16 and tt the pull-up falls from 52.79 to 49.15
+ohm and the pull-down from 52.19 to 49.30 ohm as VDDIO goes from 2.7 to 3.6 V
+(schematic legs, ``untrimmed`` testbench with ``--at vddio=2.7,3.0,3.3,3.6``,
+recorded in the design review under finding 12).
+
+ZQ resistor and board
+---------------------
+
+Connect a 200 ohm 1% resistor from ZQ to VSSA, close to the pin. Its tolerance
+enters the calibrated impedance one for one, so a 1% part spends 1% of the
+15% budget. Return the resistor to the analog ground (VSSA) and not to VSSD,
+because the replica pull-down and the comparator are referred to VSSA and the
+digital ground bounces while the core switches. The testbenches load ZQ with
+2 pF beside the resistor. A larger capacitance on ZQ slows the settling of each
+trial in the 50 ns high phase and has not been characterised.
+
+Keep VSSA and VSSD as separate nets up to their pins, because 50 mV of bounce
+on VSSD is more than one LSB at the comparator. During calibration the replicas
+draw about 10 mA from VDDIO at fast (see Current density), and VDDIO must hold
+its value through the 1.6 us of calibration, because the codes are set against
+it.
+
+Pad with ``oe`` low
+-------------------
+
+While ``oe`` is low, or before ``done``, both halves are off and PAD is at high
+impedance. With no other driver on the line, the pad floats. In the ``data``
+runs with the pad load alone, the undriven pad sat at 0.90 V at tt, 0.02 V at
+slow and 1.78 V at fast before calibration (operating point, extracted legs),
+because only the balance of the off legs' leakage sets its level. On the board
+the pad frame, the flash input and the trace leakage decide it. A QSPI line
+that must idle high while no device drives it needs its own pull-up resistor.
+
+Main curves
+-----------
+
+Pad current against pad voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: iv.png
+   :width: 100%
+
+   Pull-up and pull-down current against pad voltage at the calibrated codes,
+   at tt, slow and fast, with the 42.5 and 57.5 ohm lines through VDDIO/2
+   (extracted legs, other blocks schematic). Runs:
+   ``signoff sim tb/datasheet.toml iv --corner C --samples 0 --out
+   build/datasheet/iv_C`` for C = tt, slow, fast.
+
+The ``iv`` testbench runs a quiet calibration, sets ``oe`` and ``din`` high and
+sweeps the pad from 0 to VDDIO and back through a 1 ohm source in 1 us each
+way, then does the same with ``din`` low. The current is the mean of the two
+directions, which cancels the pad capacitance. Half their difference is the
+capacitive current, and it stays under 0.3% of the pad current between 10% and
+90% of VDDIO at every corner (figure ``cap_share_pct``), inside the 0.5% that
+the sweep is allowed. A 10 ns ramp each way after the slow ones gives the
+capacitance of the pad node inside the macro, without the pad frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Pull-up, sweep (ohm)
+     - Pull-up, ``cal`` (ohm)
+     - Pull-down, sweep (ohm)
+     - Pull-down, ``cal`` (ohm)
+     - Pad capacitance (pF)
+   * - tt
+     - 16 and 16
+     - 50.02
+     - 50.12
+     - 50.00
+     - 50.83
+     - 5.2 and 5.9
+   * - slow
+     - 22 and 22
+     - 49.76
+     - 49.89
+     - 50.26
+     - 51.22
+     - 5.7 and 6.3
+   * - fast
+     - 11 and 11
+     - 49.15
+     - 49.21
+     - 49.10
+     - 49.83
+     - 4.8 and 5.3
+
+The sweep figures are ``iv.r_pu_ohm`` and ``iv.r_pd_ohm``, and the ``cal``
+figures are from ``signoff sim tb/datasheet.toml cal --corner C --samples 0``
+(``cal_current`` at fast, the same testbench with more nodes saved). The pad
+capacitance is given with the pull-up on, then with the pull-down on.
+
+Both halves are close to linear, because the ballast resistors carry about
+four fifths of each sub-leg's resistance. The ``untrimmed`` testbench at code
+16 and tt reads 50.021 and 49.996 ohm, the same as the sweep at tt, which
+calibrates to code 16.
+
+The ``cal`` figures in the table were measured with the VSSD bounce still
+running, which raised the pull-down reading by about 1.5%. The ``cal``
+testbench now stops ripple and bounce after ``done``, and at tt it reads 50.021
+and 49.996 ohm, the same as the sweep within 0.001 ohm (``signoff sim
+signoff/zq_driver.toml cal --corner tt --samples 0``, extracted legs).
+
+Pad at 50 MHz
+~~~~~~~~~~~~~
+
+.. figure:: pad.png
+   :width: 100%
+
+   Pad voltage at 50 MHz into 10 pF after calibration, at tt, slow and fast
+   (extracted legs, other blocks schematic). Runs:
+   ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
+   build/datasheet/data_C`` for C = tt, slow, fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, worse edge (ns)
+     - Duty cycle (%)
+     - Swing (% of VDDIO)
+   * - tt
+     - 2.132
+     - 50.84
+     - 99.999
+   * - slow
+     - 2.698
+     - 51.16
+     - 99.996
+   * - fast
+     - 1.729
+     - 50.72
+     - 99.999
+
+Calibration sequence
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: sequence.png
+   :width: 100%
+
+   Trial codes of the replicas in each clock cycle after the reset release, the
+   comparator output at each strobe, and ``done``, at tt (extracted legs, other
+   blocks schematic, with 100 mV of VDD ripple and 50 mV of VSSD bounce). Run:
+   ``signoff sim tb/datasheet.toml cal --corner tt --samples 0 --out
+   build/datasheet/cal_tt``.
+
+In the pull-up search a comparator output of 0 keeps the trial bit, and in the
+pull-down search a 1 keeps it. Both pairs see their replica on the positive
+input, and a weak pull-up replica pulls ZQ low while a weak pull-down replica
+leaves the midpoint high.
+
+Model figures
+~~~~~~~~~~~~~
+
+The Python model of the calibration runs the long mismatch histograms and the
+temperature drift. Its parameters come from block simulations at the same
+corner, and its codes are compared with one transistor calibration at every
+corner (row ``model_codes``).
+
+.. figure:: model_codes.png
+   :width: 100%
+
+   Final codes over 10,000 mismatch samples at each corner (model, run:
+   ``make histograms``).
+
+.. figure:: model_impedance.png
+   :width: 100%
+
+   Calibrated impedance over 10,000 mismatch samples at each corner (model,
+   run: ``make histograms``).
+
+.. figure:: model_drift.png
+   :width: 100%
+
+   Impedance against temperature at the codes frozen at 27 C (model, run:
+   ``python3 scripts/plot_model.py``).
+
+Layout of the legs
+~~~~~~~~~~~~~~~~~~
+
+.. figure:: legs.png
+   :width: 100%
+
+   The drawn ``legs`` block (layout, ``build/legs.gds`` drawn by
+   ``layout/legs.py`` and pictured by ``scripts/plot_layout.py``), pull-up
+   side on the left and pull-down side on the right. The shaded areas carry the
+   substrate isolation marker.
+
+Current density
+---------------
+
+Each ballast resistor is res_high_po, 2.85 um wide. The kit's models cover
+0.5 mA/um. The worst sub-leg at the fast corner stays inside that range, as the
+table shows. Every figure in it is from a run with the extracted legs and every
+other block schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 14 14
+
+   * - Case at fast
+     - Current (mA)
+     - Sub-legs on
+     - Per sub-leg (mA)
+     - Density (mA/um)
+   * - Replicas in calibration, DC, worst cycle (RPU2 at code 11 against the
+       first RPD trial, 16)
+     - 10.05
+     - 23
+     - 0.437
+     - 0.153
+   * - Main pull-up at the rising data edge, 10 pF plus the pad's own
+       5.3 pF
+     - 64.62
+     - 92
+     - 0.702
+     - 0.246
+   * - Main pull-up, DC with the pad 0.15 V above VSSD, the largest an on
+       sub-leg can carry
+     - 68.40
+     - 92
+     - 0.743
+     - 0.261
+   * - Main legs in use at VDDIO/2 (49.15 ohm)
+     - 36.6
+     - 92
+     - 0.398
+     - 0.140
+
+The replica figure is from ``signoff sim tb/datasheet.toml cal_current --corner
+fast --samples 0 --out build/datasheet/cal_current_fast``, the ``cal``
+testbench with ripple and bounce and with ZQ, the midpoint and the VDDIO supply
+current saved. In each search cycle the current is averaged over 20 ns before
+the strobe. RPU1's current is V(ZQ) / 200 ohm. The current of RPU2 and RPD in
+series is the VDDIO supply current less the divider and leakage (104.7 uA),
+which is the supply current less V(ZQ) / 200 ohm while RPU1 alone is on. Each
+current is divided over the 12 + code sub-legs of the weaker replica in that
+cycle.
+
+The edge figure is the largest slope of the pad in ``signoff sim
+tb/datasheet.toml data --corner fast --samples 0 --out build/datasheet/data_fast``
+times the 10 pF load plus the larger of the two pad capacitances that the
+``iv`` sweep at fast measures, divided over the 4 (12 + 11) sub-legs of the
+pull-up. The codes are those of the ``iv`` run at fast, whose quiet
+calibration is the same as the one in ``data``. The falling edge gives
+61.31 mA over the same count of pull-down sub-legs. The slope is taken between
+the time points that ngspice wrote. An earlier run of the same testbench,
+before the charge tolerance was set and the latch input pair was widened, gave
+a peak 4% lower, so the edge figure holds to a few percent. The edge and DC
+rows are computed by ``python3 -m zqpad.iv edge
+build/datasheet/data_fast/spec/data/fast build/datasheet/iv_fast/spec/iv/fast``
+from that run and from ``signoff sim tb/datasheet.toml iv --corner fast
+--samples 0 --out build/datasheet/iv_fast``. The edge peak lies below the DC
+figure with the pad at the opposite rail, because the leg gates are still
+ramping when the pad starts to move.
+
+Every sub-leg of a half is the same cell, so in a nominal run each carries the
+same share. Under mismatch a sub-leg carries more in proportion to its lower
+resistance, and the worst figure keeps about half of the 0.5 mA/um range in
+reserve for that.
+
+Supply currents and untrimmed spread
+------------------------------------
+
+The idle and power-up figures below are from ``signoff run
+signoff/zq_driver.toml`` in the CI run of 2026-12-24 (``.ci/run`` on a clean
+clone), with the legs extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Result
+   * - VDDIO current after calibration, pad static low and high (tt)
+     - at most 1 uA
+     - 0.040 uA
+   * - VDDIO current with VDD absent (``powerup``), worst of four corners
+     - at most 1 uA
+     - 0.018 uA (slow)
+   * - Pad current into 1 kohm to VDDIO/2 before ``done`` (``powerup``)
+     - at most 1 uA
+     - 3.05 to 9.07 uA, unmet
+   * - Cycles from reset release to ``done``, every corner
+     - at most 40
+     - 16
+
+The untrimmed impedance at code 16 shows the spread that the calibration
+removes. It is reported and has no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pull-up at code 16 (ohm)
+     - Pull-down at code 16 (ohm)
+   * - tt
+     - 50.02
+     - 50.00
+   * - slow
+     - 60.42
+     - 61.04
+   * - fast
+     - 40.37
+     - 40.33
+   * - slow_cold
+     - 51.56
+     - 51.41
+
+These are from ``signoff sim tb/datasheet.toml untrimmed --corner C --samples 0
+--out build/datasheet/untrimmed_C`` (extracted legs, pre-driver and level
+shifters schematic, pad held at VDDIO/2).
+
+Results
+-------
+
+.. results table: filled from the sign-off run
+
+Open rows
+---------
+
+These rows are unmet or not built in this release. Each stands in
+``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Row or part
+     - Status
+     - Best figure or reason
+   * - ``powerup_pad``
+     - open
+     - 3.05 to 9.07 uA against 1 uA over the four corners (extracted legs, CI
+       run). The current is capacitive, the pad capacitance following the bus
+       during the VDDIO ramp and a spike of 1 to 10 ns as the leg drivers wake.
+   * - ``por_current_ff_hot``
+     - open
+     - 0.133 uA against the 0.1 uA budget line of ``por`` at ff, 85 C, VDD
+       1.62 V, VDDIO 3.6 V (schematic, ``make crossings``). The idle current of
+       the whole driver there has not been run.
+   * - ``reset_release_sync``
+     - open
+     - no release synchroniser in ``zq_search``. Until one is added,
+       ``rst_n`` must be released by a register on ``clk`` (see Reset).
+   * - ``ci_time``
+     - open
+     - 66 min 3 s and 29,986 CPU-s against 30 min and 12,000 CPU-s
+   * - ``model_sweep``
+     - not built
+     - a model sweep of thresholds and leg ratio across one LSB under 5 mV of
+       strobe ripple
+   * - ``vddio_valid``, ``vddio_ramp``
+     - not built
+     - a VDDIO-valid detector needs a reference that does not follow VDD. Until
+       it exists, the sequencing rule under Power-up applies.
+   * - ``missing_clock_timeout``
+     - not built
+     - a timeout that powers the analog parts down when the clock stops during
+       calibration. Until then, keep the clock running while ``rst_n`` is high
+       and ``done`` is low.
+   * - ``legs_antenna``
+     - not run
+     - no antenna check is run on the drawn legs

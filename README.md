@@ -68,6 +68,9 @@ reasons.
 make sim     # one calibration at the typical corner: codes, impedances, done cycles
 make test    # unit tests, signoff run on every configuration in signoff/, open items
 make crossings   # outside CI: each block's shortest testbench at the crossings
+make histograms  # outside CI: 10,000 mismatch samples of the model at each corner
+make datasheet   # outside CI: the datasheet's testbenches and curves
+make flow        # the search logic through the OpenROAD flow alone
 ```
 
 `make sim` runs `signoff sim signoff/zq_driver.toml cal --corner tt`, so the
@@ -82,9 +85,10 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | ngspice 45 with XSPICE and the Icarus bridge (`ivlng`) | every testbench |
 | Icarus Verilog 13 | the search logic, compiled for d_cosim and tested |
 | SKY130 PDK (`sky130A` under `$PDK_ROOT`) | `sky130_fd_pr` devices and `sky130_fd_sc_hd` buffers |
-| Python 3 with pytest | bench figures (`zqpad/`) and their tests; matplotlib for `scripts/plot_cal.py` |
+| Python 3 with pytest and NumPy | bench figures (`zqpad/`), the calibration model (`model/`) and their tests; matplotlib for the plots in `doc/` |
 | KLayout (`klayout.db` in Python 3) | draws the legs (`layout/legs.py`) and their picture |
 | Magic and Netgen | DRC, extraction and LVS of the drawn legs, run by `signoff` |
+| OpenROAD flow scripts (`$FLOW_HOME`) with Yosys (`read_slang`) | the search logic placed and routed on sky130hd (`flow/`, `python3 -m zqpad.flow`) |
 | GNU make | the targets above |
 
 ## Ports
@@ -103,7 +107,8 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | code_pu[4:0], code_pd[4:0] | output | VDD | final codes |
 
 VDDIO must be within 3.0 to 3.6 V before `rst_n` rises, so `rst_n` must stay
-low until VDDIO has settled. Either supply may come up first: while VDD is
+low until VDDIO has settled. The search logic releases its registers straight
+from `rst_n`, so `rst_n` must be released by a register on `clk`. Either supply may come up first: while VDD is
 below about 1.2 V, `por` holds every level shifter off, so the pad is at high
 impedance and no replica conducts. A
 calibration that runs on a ramping VDDIO freezes a code that is too strong once
@@ -120,7 +125,7 @@ edge. The comparator strobes on the falling clock edge. A replica sub-leg is one
 cell and a main LSB is four, so the main legs are exactly four times the
 replicas' conductance.
 
-![Calibration at the typical corner](doc/cal_tt.png)
+![Calibration sequence at the typical corner](doc/sequence.png)
 
 ## Run time
 
@@ -137,6 +142,8 @@ CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
 
 ## Documents
 
+- `doc/datasheet.rst`: the integration guide, with the I-V, pad and calibration curves, the sub-leg current density and the results (`make datasheet`).
+- `doc/model.rst`: the calibration model, its parameters and its histograms (`make histograms`).
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/layout.rst`: the drawn legs, their wiring resistance and net capacitance.
