@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
 CROSSING_BENCHES := predriver_path untrimmed comparator por cal
 
-.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms datasheet clean
+.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms sweep datasheet clean
 
 all: rtl netlists layout
 
@@ -56,6 +56,10 @@ test: all unit signoff
 histograms: all
 	$(PYTHON) -m model.histograms
 	$(PYTHON) scripts/plot_model.py
+
+# Sweep the model's thresholds and leg ratio under strobe ripple, outside CI
+sweep: all
+	$(PYTHON) -m model.sweep
 
 # Run the datasheet testbenches outside CI, two at a time, then draw its curves
 DATASHEET_RUNS := iv:tt iv:slow iv:fast data:tt data:slow data:fast cal:tt cal:slow cal_current:fast \

@@ -202,9 +202,13 @@ Second review
        ``signoff run signoff/zq_driver.toml`` both shifts are 0 LSB at all four
        corners. No supply filter was added, because in a comparator block
        testbench run outside the repository the threshold moved by less than its 0.25 mV sweep step under
-       ripple at tt and slow, once 1 pF capacitors held the taps. The model sweep
-       of thresholds and leg ratio is not built and stands on the pending
-       list.
+       ripple at tt and slow, once 1 pF capacitors held the taps. The model
+       sweep (``python3 -m model.sweep``, outside CI) moves both taps together
+       across one LSB in tenths of an LSB and applies +5 and -5 mV of VDD at
+       every strobe through the fitted a_A and a_B and the bounds of their
+       8 mV/V step. At slow, fast and slow_cold every code shift is 1 LSB or
+       less. At tt, with both taps 0.5 LSB low, the pull-down code moves by
+       2 LSB (17 to 15), a miss that stands on the pending list.
 
 Second review of the plan for stages 2 and 3
 --------------------------------------------

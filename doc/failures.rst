@@ -292,3 +292,17 @@ sweep at tt, 49.83 against 49.10 at fast and 51.22 against 50.26 at slow
 agreed within 0.13 ohm. Ripple and bounce now stop at 1740 ns, after ``done``
 and before the pad is driven, so the impedance is measured quietly, as the
 calibration alone is meant to see them.
+
+Pull-down code moves 2 LSB under strobe ripple at a common tap shift
+--------------------------------------------------------------------
+
+In the model sweep at tt, with both divider taps 0.5 LSB (14.5 mV) low, the
+first pull-up decision keeps its bit by 0.03 mV. A +5 mV VDD step at the strobe,
+with the fitted a_A of -8 mV/V, lowers the upper threshold by 0.04 mV, so the
+pull-up ends at 15 instead of 16. RPU2 takes that code, and the midpoint at
+pull-down code 16 then lies 0.40 mV below the lower threshold, so the pull-down
+ends at 15 instead of 17. The pull-down search inherits every pull-up flip
+through RPU2, and because the taps sit half an LSB either side of VDDIO/2, one
+common shift brings both searches near a boundary at once. No fix has been made
+yet, and the row stands on the pending list. At the nominal thresholds the
+smallest decision margin at tt is 13.8 mV (model).
