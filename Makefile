@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
 CROSSING_BENCHES := predriver_path untrimmed comparator por cal
 
-.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms sweep datasheet clean
+.PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms sweep datasheet antenna clean
 
 all: rtl netlists layout
 
@@ -27,6 +27,10 @@ layout: build/legs.gds
 
 build/legs.gds: layout/legs.py
 	$(PYTHON) layout/legs.py
+
+# Check the drawn legs for antenna violations in Magic
+antenna: layout
+	$(PYTHON) -m zqpad.antenna
 
 # Calibrate once at tt
 sim: all

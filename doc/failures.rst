@@ -306,3 +306,34 @@ through RPU2, and because the taps sit half an LSB either side of VDDIO/2, one
 common shift brings both searches near a boundary at once. No fix has been made
 yet, and the row stands on the pending list. At the nominal thresholds the
 smallest decision margin at tt is 13.8 mV (model).
+
+Leg gates stepped when the pre-driver woke on a VDDIO ramp
+----------------------------------------------------------
+
+While VDDIO ramped with VDD absent, no thick-oxide device conducted below about
+1.3 V at ss and -40 C, so every pre-driver node sat where its capacitances
+divided VDDIO, with pm of the base leg driver near 0.4 V and gp_base at 0.72 of
+VDDIO. When the chain woke at 1.38 V, pm fell in 4 ns and the 62 um output PMOS
+lifted gp_base by 0.39 V, which put 9.07 uA into the 1 kohm pad load of the
+``powerup`` bench through the legs' gate-drain capacitance. Three attempts were
+run at slow_cold (``tb/blocks/legs_powerup.sp`` and ``signoff sim ... powerup``,
+extracted legs). A capacitor from pm to VSSD alone removed that step and left a
+-1.70 uA step when gn fell. A second capacitor from nm to VDDIO removed that
+too, and the first-ramp peak fell to 1.11 uA, the pad capacitance following the
+load. Both capacitors at half size still left a 4.7 uA step. The full-size pair
+is kept. It costs 0.14 ns of delay at slow (2.70 to 2.84 ns) and raises
+``hiz_ns`` at slow from 12.7 to 20.5 ns. The row stays unmet at 3.06 to
+4.16 uA, because the peak is now at the replica switch-over during
+calibration, and the pad capacitance following the bench's VDDIO/2 load alone
+draws 1.27 to 1.73 uA while VDDIO is removed.
+
+Antenna script failures passed as success
+-----------------------------------------
+
+The first antenna script called Tcl's ``clock`` command, which Magic's
+interpreter here does not provide. The script stopped before the check and
+Magic still exited with status 0. The parser now requires every step's line in
+order and the closing ``antenna: done``. The first clean run also left two
+feedback areas with no violation printed, both extraction warnings from the
+dummy switches, so the script now clears the feedback before ``antennacheck``
+and the parser requires the count to agree with the violations printed.

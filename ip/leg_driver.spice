@@ -19,6 +19,10 @@ XNPM pm pn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={1.5*size} l=0.5 ad={0.29*1.
 XPPO gp pm VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={5*size} l=0.5 ad={0.29*5*size} as={0.29*5*size} pd={2*(5*size+0.29)} ps={2*(5*size+0.29)}
 XNPO gp pm VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={3*size} l=0.5 ad={0.29*3*size} as={0.29*3*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
 
+* Hold pm low while VDDIO ramps
+* Nothing drives pm below the thick-oxide threshold, so this capacitor to VSSD outweighs the gate of XPPO and lets XPPO pull gp up gradually rather than in one step. Its n-well sits on VSSD to stay in accumulation at every level of pm.
+XCPM VSSD pm VSSD VSSD sky130_fd_pr__pfet_g5v0d10v5 w={8*size} l=1 ad={0.29*8*size} as={0.29*8*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
+
 * Gate pull-down with code
 XPN1 nn dnb pn1 VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={2*size} l=0.5 ad={0.29*2*size} as={0.29*2*size} pd={2*(2*size+0.29)} ps={2*(2*size+0.29)}
 XPN2 pn1 en_pdb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={2*size} l=0.5 ad={0.29*2*size} as={0.29*2*size} pd={2*(2*size+0.29)} ps={2*(2*size+0.29)}
@@ -31,5 +35,9 @@ XPNM nm nn VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={2*size} l=0.5 ad={0.29*2*
 XNNM nm nn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={1*size} l=0.5 ad={0.29*1*size} as={0.29*1*size} pd={2*(1*size+0.29)} ps={2*(1*size+0.29)}
 XPNO gn nm VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={4*size} l=0.5 ad={0.29*4*size} as={0.29*4*size} pd={2*(4*size+0.29)} ps={2*(4*size+0.29)}
 XNNO gn nm VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={2*size} l=0.5 ad={0.29*2*size} as={0.29*2*size} pd={2*(2*size+0.29)} ps={2*(2*size+0.29)}
+
+* Hold nm high while VDDIO ramps
+* For the same reason this capacitor to VDDIO outweighs the gate of XNNO, so gn is held at VSSD from the start.
+XCNM VDDIO nm VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={6*size} l=1 ad={0.29*6*size} as={0.29*6*size} pd={2*(6*size+0.29)} ps={2*(6*size+0.29)}
 
 .ends leg_driver
