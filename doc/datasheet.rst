@@ -535,7 +535,86 @@ shifters schematic, pad held at VDDIO/2).
 Results
 -------
 
-.. results table: filled from the sign-off run
+Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
+5908340 on 2026-12-24 (``.ci/run`` on a clean clone), with the legs extracted
+and every other block from its schematic, unless marked model. The run ends
+SIGNOFF OPEN with 39 of 40 rows met, and the legs' own sign-off ends SIGNOFF
+PASS. The pad waveform, I-V and sequence curves above come from separate
+``signoff sim`` runs made before the leg-driver hold capacitors were added,
+which added 0.14 ns of delay at slow; the table below is from the later run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 15 25
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+   * - Pad swing at 50 MHz into 10 pF
+     - at least 90%
+     - 99.998%
+     - 99.995% (slow)
+   * - Calibrated pull-up impedance
+     - 42.5 to 57.5 ohm
+     - 50.02 ohm
+     - 49.15 ohm (fast)
+   * - Calibrated pull-down impedance
+     - 42.5 to 57.5 ohm
+     - 50.00 ohm
+     - 49.10 (fast) to 50.27 ohm (slow)
+   * - Untrimmed impedance at code 16 (reported)
+     - none
+     - 50.02 and 50.00 ohm
+     - 40.33 to 61.04 ohm
+   * - Codes, with 10 mismatch samples at slow and fast
+     - 4 to 27
+     - 16 and 16
+     - 10 to 22
+   * - Cycles from reset release to done
+     - at most 40
+     - 16
+     - 16
+   * - Code shift under ripple and bounce
+     - at most 1 LSB
+     - 0
+     - 0
+   * - Core-to-pad delay, worse edge
+     - at most 4 ns
+     - 2.24 ns
+     - 2.84 ns (slow)
+   * - Duty cycle at 50 MHz
+     - 45 to 55%
+     - 50.57%
+     - 50.86% (slow_cold)
+   * - Extracted against schematic delay (slow)
+     - at most 0.4 ns
+     - 
+     - 0.021 ns
+   * - Idle VDDIO current, pad static (tt)
+     - at most 1 uA
+     - 0.040 uA
+     - 
+   * - Model codes against the transistors (model)
+     - at most 1 LSB
+     - 0
+     - 1 (slow)
+   * - Drift, -40 to 85 C after calibration at 27 C (model)
+     - at most 12% (stretch)
+     - 7.36%
+     - 7.54% (slow)
+   * - Pad current before done (powerup)
+     - at most 1 uA
+     - 3.53 uA
+     - 4.16 uA (fast), unmet
+   * - VDDIO current with VDD absent
+     - at most 1 uA
+     - 0.006 uA
+     - 0.018 uA (slow)
+   * - Comparator offset, 20 samples at slow and fast
+     - at most 7.5 mV
+     - 
+     - 5.00 mV (slow)
 
 Open rows
 ---------
@@ -552,25 +631,39 @@ These rows are unmet or not built in this release. Each stands in
      - Best figure or reason
    * - ``powerup_pad``
      - open
-     - 3.05 to 9.07 uA against 1 uA over the four corners (extracted legs, CI
-       run). The current is capacitive, the pad capacitance following the bus
-       during the VDDIO ramp and a spike of 1 to 10 ns as the leg drivers wake.
+     - 3.06 to 4.16 uA against 1 uA over the four corners (extracted legs,
+       ``signoff sim ... powerup`` with the leg-driver hold capacitors). The
+       peak is at the replica switch-over during calibration, and the pad
+       capacitance following the testbench's VDDIO/2 load draws 1.27 to
+       1.73 uA while VDDIO is removed.
+   * - ``model_sweep``
+     - open
+     - the model moves the pull-down code by 2 LSB at tt under +5 mV of VDD at
+       every strobe when both taps sit 0.5 LSB low (``make sweep``, model);
+       slow, fast and slow_cold stay within 1 LSB.
    * - ``por_current_ff_hot``
      - open
      - 0.133 uA against the 0.1 uA budget line of ``por`` at ff, 85 C, VDD
        1.62 V, VDDIO 3.6 V (schematic, ``make crossings``). The idle current of
        the whole driver there has not been run.
+   * - ``por_off_ramp``
+     - open
+     - with VDD absent, ``por`` releases the shifters for about 0.7 us near
+       1.35 V of the VDDIO ramp at slow_cold (schematic). Every shifter input
+       is 0 then, so nothing is driven.
+   * - ``divider_current_fast``
+     - open
+     - 104.7 uA from VDDIO besides the ZQ current during calibration at fast,
+       against the 80 uA budget line of the divider alone (the figure includes
+       leakage of the shifters and drivers).
    * - ``reset_release_sync``
      - open
      - no release synchroniser in ``zq_search``. Until one is added,
        ``rst_n`` must be released by a register on ``clk`` (see Reset).
    * - ``ci_time``
      - open
-     - 66 min 3 s and 29,986 CPU-s against 30 min and 12,000 CPU-s
-   * - ``model_sweep``
-     - not built
-     - a model sweep of thresholds and leg ratio across one LSB under 5 mV of
-       strobe ripple
+     - 55 min 5 s and 24,538 CPU-s against 30 min and 12,000 CPU-s (CI run of
+       commit 5908340); out of reach with the present run table and simulator
    * - ``vddio_valid``, ``vddio_ramp``
      - not built
      - a VDDIO-valid detector needs a reference that does not follow VDD. Until
@@ -581,5 +674,7 @@ These rows are unmet or not built in this release. Each stands in
        calibration. Until then, keep the clock running while ``rst_n`` is high
        and ``done`` is low.
    * - ``legs_antenna``
-     - not run
-     - no antenna check is run on the drawn legs
+     - tool
+     - the sign-off command runs no antenna rules on the analog block, so a
+       Magic antenna check stands in (``make antenna``). It finds no
+       violation on the drawn legs and catches a planted one.

@@ -122,9 +122,12 @@ First review
      - medium
      - 41 transients, mismatch samples at slow and fast only, ripple only in
        ``cal`` and ``ripple``, faults aimed at short testbenches.
-     - One calibration transient at tt took 144 s on one
-       ngspice thread (``/usr/bin/time``), and the whole CI run is timed in the
-       README. Both are machine-dependent.
+     - One calibration transient at tt took 144 s on one ngspice thread with
+       the schematic legs and 333 s with the extracted legs (``/usr/bin/time``).
+       The CI run of commit 5908340 took 55 min 5 s and 24,538 CPU-s against
+       30 min and 12,000 CPU-s. Three attempts and the analysis of the fixed
+       costs are in the design failures, and the miss stands on the pending
+       list.
    * - 10
      - A sub-leg near 4 kohm drawn at 0.35 um carries 2.7 mA/um at the fast
        rising edge and 1.3 mA/um in calibration, against the kit's 0.5 mA/um

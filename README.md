@@ -33,34 +33,44 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-24 (`.ci/run` on a clean clone), the run that `make test` makes. The
-drawn legs are simulated extracted (capacitance only) and every other block
-from its schematic. The typical corner is beside the worst of the four corners
-(tt, slow, fast, slow_cold). The run ends SIGNOFF OPEN, 30 of 38 rows met, and
-`signoff run signoff/legs.toml` ends SIGNOFF PASS.
+2026-12-24 at 18:07 (`.ci/run` on a clean clone of commit 5908340), the run that
+`make test` makes. The drawn legs are simulated extracted (capacitance only) and
+every other block from its schematic; signoff's own row lines call such a run
+"schematic". The model rows are model figures with parameters from block
+simulations of the same run. The typical corner is beside the worst of the four
+corners (tt, slow, fast, slow_cold). The run ends SIGNOFF OPEN with 39 of 40
+rows met and 3 of 3 planted faults caught, and `signoff run signoff/legs.toml`
+ends SIGNOFF PASS with both of its faults caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.996% (slow) |
-| calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.12 ohm | 49.21 ohm (fast) |
-| calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.83 ohm | 51.22 ohm (slow) |
-| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 22 |
+| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.995% (slow) |
+| calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.02 ohm | 49.15 ohm (fast) |
+| calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.00 ohm | 50.27 ohm (slow), 49.10 ohm (fast) |
+| untrimmed impedance at code 16 (reported) | none | 50.02 and 50.00 ohm | 40.33 to 61.04 ohm |
+| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 10 to 22 |
 | cycles from reset release to `done` | at most 40 | 16 | 16 |
-| code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 1 and 1 (fast) |
-| core-to-pad delay, worse edge | at most 4 ns | | 2.70 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | | 51.13% (slow) |
-| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.022 ns |
+| code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
+| core-to-pad delay, worse edge | at most 4 ns | 2.24 ns | 2.84 ns (slow) |
+| duty cycle at 50 MHz | 45 to 55% | 50.57% | 50.86% (slow_cold) |
+| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.021 ns |
 | idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.040 uA | |
-| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.195 to 1.287 V |
-| VDDIO current with VDD absent (`powerup`) | at most 1 uA | | 0.018 uA (slow) |
-| pad current before `done` (`powerup`) | at most 1 uA | | 3.05 to 9.07 uA, unmet |
-| comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 7.52 mV (slow), unmet |
+| model codes against one transistor calibration | at most 1 LSB | 0 | 1 (slow) |
+| drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
+| divider taps over VDDIO (`model_fit`) | 0.5045 and 0.4955, each within 0.001 | 0.50430 and 0.49530 | 0.50427 to 0.50435, 0.49527 to 0.49536 |
+| logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | |
+| routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.506 ns, hold 0.092 ns | |
+| routed violations of the search logic | 0 | 0 | |
+| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | 1.232 and 1.227 V | 1.195 to 1.287 V |
+| VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
+| pad current before `done` (`powerup`) | at most 1 uA | 3.53 uA | 3.06 to 4.16 uA, unmet |
+| comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 5.00 mV (slow) |
 | comparator recovery errors | 0 | 0 | 0 |
-| replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5%, 0.123% in 10 samples |
+| replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5% (slow), 0.123% in 10 samples |
 
-The rows of the model, the logic bench, the reset test and the flow are not
-built. They and the two unmet rows stand in `signoff/pending` with their
-reasons.
+The pad current row and the rows without a limit of the specification that
+are not met or not built stand in `signoff/pending` with their reasons and best
+figures.
 
 ## Set-up
 
@@ -134,11 +144,13 @@ Measured with `/usr/bin/time` on an 8-core machine; both depend on the machine.
 | Run | Wall time | CPU time | Memory |
 |---|---|---|---|
 | one calibration at tt with the extracted legs (`signoff sim ... cal --corner tt --samples 0`), alone | 334 s | 333 s | 0.9 GB |
-| CI (`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME) | 66 min 3 s | 29,986 s | 0.9 GB |
-| `signoff run signoff/legs.toml`, within CI | about 5 min | | |
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 5908340 with an empty HOME) | 55 min 5 s | 24,538 s | 0.9 GB |
+| the previous CI run, before the charge tolerance and before the model, logic and flow benches were added | 66 min 3 s | 29,986 s | 0.9 GB |
+| `signoff run signoff/legs.toml`, within CI, beside `signoff/zq_driver.toml` | about 18 min, 12 min of it the two faults | | |
 
 CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
-`signoff/pending` records.
+`signoff/pending` records. The attempts and the analysis of what stays are in
+doc/failures.rst ("CI time over its aim").
 
 ## Documents
 
