@@ -5,7 +5,7 @@ import pytest
 from zqpad import iv
 from zqpad.waveform import WaveformError, read
 
-from test_zqpad import write_table
+from test_zqpad import square, write_table
 
 VDD = 1.8
 VDDIO = 3.3
@@ -16,19 +16,6 @@ STOP = 6450e-9
 DONE = 1700.3e-9
 DIN_FALL = 4100e-9
 SERIES = 1.0
-
-
-def level(time, edges, high, start_high=False, ramp=0.5e-9):
-    """A logic signal toggling at the given times, with linear edges."""
-    value = high if start_high else 0.0
-    for edge in edges:
-        target = 0.0 if value == high else high
-        if time >= edge + ramp:
-            value = target
-        elif time > edge:
-            return value + (target - value) * (time - edge) / ramp
-    return value
-
 
 def sweep_points(start):
     """Corner points of one half's sweep, as in tb/iv.sp."""
@@ -90,18 +77,18 @@ def iv_columns(pull_up_ohm, pull_down_ohm, capacitance=0.0, code_pu=16, code_pd=
         "time": grid,
         "v(vdd)": [VDD] * len(grid),
         "v(vddio)": [VDDIO] * len(grid),
-        "v(clk)": [level(time, clock_edges, VDD) for time in grid],
-        "v(rst_n)": [level(time, [150e-9], VDD) for time in grid],
-        "v(done)": [level(time, [DONE], VDD) for time in grid],
+        "v(clk)": square(grid, clock_edges, VDD),
+        "v(rst_n)": square(grid, [150e-9], VDD),
+        "v(done)": square(grid, [DONE], VDD),
         "v(cal_err)": [0.0] * len(grid),
-        "v(din)": [level(time, [1750e-9, DIN_FALL], VDD) for time in grid],
+        "v(din)": square(grid, [1750e-9, DIN_FALL], VDD),
         "v(sweep)": sweep,
         "v(pad)": pad,
         "i(vsweep)": current,
     }
     for prefix, code in (("code_pu", code_pu), ("code_pd", code_pd)):
         for bit in range(5):
-            columns[f"v({prefix}{bit})"] = [level(time, [DONE] if code >> bit & 1 else [], VDD) for time in grid]
+            columns[f"v({prefix}{bit})"] = square(grid, [DONE] if code >> bit & 1 else [], VDD)
     return columns
 
 
@@ -234,13 +221,13 @@ def cycle_columns(pull_up_codes, pull_down_codes, zq_volts, pull_down_amps, divi
     columns = {
         "time": grid,
         "v(vdd)": [VDD] * len(grid),
-        "v(clk)": [level(time, clock_edges, VDD) for time in grid],
-        "v(rst_n)": [level(time, [150e-9], VDD) for time in grid],
+        "v(clk)": square(grid, clock_edges, VDD),
+        "v(rst_n)": square(grid, [150e-9], VDD),
         "i(vvddio)": [-amps for amps in supply],
         "v(zq)": zq,
-        "v(xdut.en_rpu1)": [level(time, [200e-9, 1100e-9], VDD) for time in grid],
-        "v(xdut.en_rpu2)": [level(time, [1100e-9, 1700e-9], VDD) for time in grid],
-        "v(xdut.en_rpd)": [level(time, [1100e-9, 1700e-9], VDD) for time in grid],
+        "v(xdut.en_rpu1)": square(grid, [200e-9, 1100e-9], VDD),
+        "v(xdut.en_rpu2)": square(grid, [1100e-9, 1700e-9], VDD),
+        "v(xdut.en_rpd)": square(grid, [1100e-9, 1700e-9], VDD),
     }
     for prefix, codes in (("rpu", rpu), ("rpd", rpd)):
         for bit in range(5):
@@ -279,8 +266,8 @@ def data_columns(rise_ns, fall_ns):
     return {
         "time": grid,
         "v(vdd)": [VDD] * len(grid),
-        "v(rst_n)": [level(time, [20e-9], VDD) for time in grid],
-        "v(done)": [level(time, [100e-9], VDD) for time in grid],
+        "v(rst_n)": square(grid, [20e-9], VDD),
+        "v(done)": square(grid, [100e-9], VDD),
         "v(pad)": [piecewise(points, time) for time in grid],
     }
 
