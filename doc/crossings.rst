@@ -13,8 +13,9 @@ command:
     make crossings
 
 It calls ``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``
-for the testbenches ``predriver_path``, ``untrimmed``, ``comparator``, ``por``
-and ``cal`` and writes each log under ``build/crossings/``.
+for the testbenches ``predriver_path``, ``untrimmed``, ``comparator``, ``por``,
+``por_ramp``, ``clock_monitor`` and ``cal`` and writes each log under
+``build/crossings/``.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +103,10 @@ Results
      - 0 of 9
      - 0 of 9
    * - ``por``: thresholds, rising and falling VDD (V)
-     - 1.287 and 1.265
-     - 1.179 and 1.175
-     - 1.189 and 1.182
-     - 1.306 and 1.299
+     - 1.289 and 1.250
+     - 1.188 and 1.169
+     - 1.192 and 1.178
+     - 1.311 and 1.285
    * - ``por``: lowest VDD at which every shifter flips (V)
      - 1.051
      - 0.808
@@ -117,15 +118,34 @@ Results
      - 0 and 0
      - 0 and 0
    * - ``por``: VDDIO current (uA)
-     - 0.014
-     - **0.133**
-     - 0.065
-     - 0.022
+     - 0.008
+     - 0.080
+     - 0.038
+     - 0.013
+   * - ``por_ramp``: lowest off over VDDIO, VDD absent
+     - 0.948
+     - 0.932
+     - 0.945
+     - 0.936
+   * - ``clock_monitor``: timeout, clock stopped low and high (us)
+     - 2.498 and 2.498
+     - 1.378 and 1.379
+     - 1.630 and 1.632
+     - 1.494 and 1.494
+   * - ``clock_monitor``: lost pulses, running and disabled
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
 
-Every figure meets the rows of the four sign-off corners except one. At
-``ff_hot_1v62`` the VDDIO current of ``por`` is 0.133 uA against its 0.1 uA
-budget, which the project judges at tt only. The translation load leaks more
-at 85 C in the fast corner. The idle current of the whole driver stays far
-inside its 1 uA limit, but the budget line is missed, so the case stands on the
-pending list with its figure. The whole calibration meets its rows at every
-crossing, which covers the crossing run of the review's finding 3.
+The ``por``, ``por_ramp`` and ``clock_monitor`` rows come from ``signoff sim
+BENCH --corner CORNER --samples 0`` runs of the current ``por`` and
+``clock_monitor`` at each crossing, made one by one outside ``make crossings``
+while those testbenches were built. The
+other rows are from the last ``make crossings`` run, which came before the
+leg-driver hold capacitors and the reset release synchroniser and has not been
+repeated since. Every figure meets the rows of the four sign-off corners. With
+five loads in series the VDDIO current of ``por`` at ``ff_hot_1v62`` is
+0.080 uA, inside its 0.1 uA budget (it was 0.133 uA with three). In the last
+``make crossings`` run the whole calibration met its rows at every crossing,
+which covers the crossing run of the review's finding 3.

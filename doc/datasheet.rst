@@ -115,8 +115,8 @@ Ports
    * - ``rst_n``
      - input
      - VDD
-     - Active-low reset, asserted asynchronously. Its release starts a
-       calibration.
+     - Active-low reset, asserted asynchronously and released through a
+       two-flop synchroniser. Its release starts a calibration.
    * - ``done``
      - output
      - VDD
@@ -138,11 +138,10 @@ Reset
 
 While ``rst_n`` is low every leg and replica is off, the divider and comparator
 are powered down, ``done`` and ``cal_err`` are low and PAD is at high impedance.
-Release ``rst_n`` from a register clocked by ``clk``, and only once VDDIO is
-within its range (see Power-up). The search logic has no release synchroniser,
-so a release near a rising clock edge can start some of its registers a cycle
-before the others. The testbenches release ``rst_n`` a quarter of a cycle
-after a falling edge.
+Release ``rst_n`` only once VDDIO is within its range (see Power-up). The
+release may come at any time relative to ``clk``, because a two-flop
+synchroniser on ``clk`` starts every search register on the same edge. A
+release within the first flop's setup window adds one cycle.
 
 Calibration
 ~~~~~~~~~~~
@@ -158,6 +157,8 @@ decides on the falling edge.
 
    * - Cycles
      - Step
+   * - 2
+     - Release passed through the synchroniser, every enable still low
    * - 1
      - Divider, bias, pair A and RPU1 on, trial code 10000
    * - 3
@@ -171,7 +172,7 @@ decides on the falling edge.
    * - 1
      - Analog parts off, codes to the main legs, ``done`` rises
 
-``done`` rises on the 16th rising clock edge after the release. The clock must
+``done`` rises on the 18th rising clock edge after the release. The clock must
 be 10 MHz with a 50% duty cycle, because the 50 ns high phase is the settling
 time of each trial. Other clock rates have not been characterised.
 
@@ -197,9 +198,23 @@ Recalibration
 ~~~~~~~~~~~~~
 
 A pulse on ``rst_n`` runs a new calibration. The pad is at high impedance from
-the reset until ``done`` rises again, 16 cycles later. The codes do not follow
+the reset until ``done`` rises again, 18 cycles later. The codes do not follow
 temperature or VDDIO after calibration. Recalibration in idle windows is not
 part of this release.
+
+Stopped clock
+~~~~~~~~~~~~~
+
+If ``clk`` stops while the search runs, the clock monitor raises its ``lost``
+flag after 1.0 to 2.5 us (block testbench ``clock_monitor``, schematic, over
+the corners and crossings), whether the clock stopped high or low. ``lost``
+resets the search like ``rst_n``, so every replica, the divider and the
+comparator turn off and ``done`` stays low. The monitor runs only while the
+search has its bias enabled, so a clock that stops after ``done`` leaves the
+codes in place. When the clock returns, a new calibration starts two edges
+later and ``done`` rises on the 18th edge. Keep the clock running until
+``done`` rises, because the replicas draw about 8 mA from VDDIO until the
+monitor times out.
 
 Power-up
 --------
@@ -210,7 +225,9 @@ replica conducts and PAD is at high impedance. ``por`` releases the shifters
 when VDD - VSSD rises through a threshold between 1.195 and 1.287 V over the
 four corners (CI run of ``signoff run signoff/zq_driver.toml`` on 2026-12-24),
 and it ignores a 20 ns dip to 1.35 V. You need not sequence the supplies
-against each other.
+against each other. If VDD is lost while the pad is driven, every leg is off
+within 650 ns of VDD falling through 1.0 V (``powerup`` testbench, worst at
+slow, ``signoff sim`` runs of the present ``por``).
 
 VDDIO must be within 3.0 to 3.6 V before ``rst_n`` rises. Keep ``rst_n`` low
 until VDDIO has settled. There is no VDDIO-valid detector in this release, and
@@ -638,28 +655,15 @@ These rows are unmet or not built in this release. Each stands in
        1.73 uA while VDDIO is removed.
    * - ``model_sweep``
      - open
-     - the model moves the pull-down code by 2 LSB at tt under +5 mV of VDD at
-       every strobe when both taps sit 0.5 LSB low (``make sweep``, model);
-       slow, fast and slow_cold stay within 1 LSB.
-   * - ``por_current_ff_hot``
-     - open
-     - 0.133 uA against the 0.1 uA budget line of ``por`` at ff, 85 C, VDD
-       1.62 V, VDDIO 3.6 V (schematic, ``make crossings``). The idle current of
-       the whole driver there has not been run.
-   * - ``por_off_ramp``
-     - open
-     - with VDD absent, ``por`` releases the shifters for about 0.7 us near
-       1.35 V of the VDDIO ramp at slow_cold (schematic). Every shifter input
-       is 0 then, so nothing is driven.
+     - the model moves the pull-down code by 2 LSB at tt under a 100 mV VDD
+       step at every strobe when both taps sit 0.5 LSB low, and at 4.25e-4 of
+       the independent tap positions (``make sweep``, model). Slow, fast and
+       slow_cold stay within 1 LSB.
    * - ``divider_current_fast``
      - open
      - 104.7 uA from VDDIO besides the ZQ current during calibration at fast,
        against the 80 uA budget line of the divider alone (the figure includes
        leakage of the shifters and drivers).
-   * - ``reset_release_sync``
-     - open
-     - no release synchroniser in ``zq_search``. Until one is added,
-       ``rst_n`` must be released by a register on ``clk`` (see Reset).
    * - ``ci_time``
      - open
      - 55 min 5 s and 24,538 CPU-s against 30 min and 12,000 CPU-s (CI run of
@@ -668,11 +672,6 @@ These rows are unmet or not built in this release. Each stands in
      - not built
      - a VDDIO-valid detector needs a reference that does not follow VDD. Until
        it exists, the sequencing rule under Power-up applies.
-   * - ``missing_clock_timeout``
-     - not built
-     - a timeout that powers the analog parts down when the clock stops during
-       calibration. Until then, keep the clock running while ``rst_n`` is high
-       and ``done`` is low.
    * - ``legs_antenna``
      - tool
      - the sign-off command runs no antenna rules on the analog block, so a

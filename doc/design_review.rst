@@ -31,9 +31,13 @@ First review
      - Asynchronous reset covered by ``tests/rtl/zq_search_tb.sv``, passing.
        ``por`` forces every shifter off, and the ``powerup`` testbench runs
        VDDIO first with the clock stopped. ``iddio_novdd_ua`` is at most
-       0.018 uA at the four corners. ``pad_leak_ua`` misses its 1 uA row (1.43
-       to 10.1 uA, a capacitive spike as the leg drivers wake) and stands on
-       the pending list.
+       0.018 uA at the four corners. ``pad_leak_ua`` misses its 1 uA row and
+       stands on the pending list with its figure. The ``por_ramp`` testbench
+       ramps VDDIO with VDD absent through ``por`` and all 26 shifters. MIM
+       capacitors hold ``off`` at 0.93 of VDDIO or more through a 10 us and a
+       200 us ramp at every corner and crossing, and no shifter leaves its off
+       state from 1.2 V of VDDIO up (``signoff sim ... por_ramp``, rows
+       ``por_ramp_off`` and ``por_ramp_held``).
    * - 2
      - Reset is released while VDDIO ramps through 2.0 V. The switch share of
        each sub-leg is about 2.2 times its 3.3 V value, so both halves end near
@@ -72,13 +76,26 @@ First review
        ``done`` low and no ``cal_err``. The same happens if reset is released
        before the clock starts.
      - low
-     - The analog enables come only from clocked states. A missing-clock
-       timeout is a later feature.
-     - The ``logic`` bench (``python3 -m zqpad.logic``, RTL in Icarus)
-       releases reset with the clock stopped for 1 us in each of its 12 cases
-       and finds every enable, ``done`` and ``cal_err`` low, with failures = 0
-       (``signoff sim ... logic --corner tt``). The timeout is not built and
-       stands on the pending list.
+     - The analog enables come only from clocked states. A clock monitor
+       (``ip/clock_monitor.spice``), enabled by ``en_bias``, raises ``lost``
+       when the clock has not toggled for its timeout. ``zq_search`` takes
+       ``lost`` as a second asynchronous reset, combined with ``rst_n`` and
+       released through the same two-flop synchroniser.
+     - The ``logic`` bench (RTL in Icarus) releases reset with the clock
+       stopped in each of its 12 cases and finds every enable, ``done`` and
+       ``cal_err`` low. It also stops the clock in the pull-down phase and
+       raises ``clk_lost``, finds every output low 1 ps later, and after the
+       restart the search ends with the model's codes on the 18th edge, with
+       failures = 0. The ``clock_monitor`` testbench times out in 1.02 to
+       2.50 us over the corners and crossings (0.89 to 2.73 us in 10 mismatch
+       samples at slow, fast and slow_cold, ``signoff sim`` outside CI), with
+       no ``lost`` pulse while a 10 MHz clock runs at 40 to 60% duty or while
+       disabled. The ``clock_stop`` testbench stops the clock of the whole
+       driver in the pull-down phase at tt and slow_cold. VDDIO current falls
+       below 10 uA 1.60 and 2.55 us after the last edge and is 0.031 and
+       0.005 uA at the end of the stop, ``done`` stays low, and after the
+       restart the codes are 16/16 and 17/17 with ``done`` on the 18th edge
+       and ``cal_err`` low (``signoff sim ... clock_stop``, legs extracted).
    * - 6
      - The comparator offset budget was 0.6%, but a gain of 3 with a 10 mV latch
        gives 13.5 mV (3 sigma), 1.8% of the pull-up resistance at slow.
@@ -206,12 +223,14 @@ Second review
        corners. No supply filter was added, because in a comparator block
        testbench run outside the repository the threshold moved by less than its 0.25 mV sweep step under
        ripple at tt and slow, once 1 pF capacitors held the taps. The model
-       sweep (``python3 -m model.sweep``, outside CI) moves both taps together
-       across one LSB in tenths of an LSB and applies +5 and -5 mV of VDD at
-       every strobe through the fitted a_A and a_B and the bounds of their
-       8 mV/V step. At slow, fast and slow_cold every code shift is 1 LSB or
-       less. At tt, with both taps 0.5 LSB low, the pull-down code moves by
-       2 LSB (17 to 15), a miss that stands on the pending list.
+       sweep (``make sweep``, outside CI) moves both taps together across one
+       LSB in tenths of an LSB, and each tap on its own over a 200 by 200 grid,
+       and applies +100 and -100 mV of VDD at every strobe through the fitted
+       a_A and a_B and the bounds of their 8 mV/V step. At slow, fast and
+       slow_cold every code shift is 1 LSB or less. At tt, with both taps
+       0.5 LSB low, the pull-down code moves by 2 LSB (17 to 15), and so it does
+       at 4.25e-4 of the own-tap positions, a miss that stands on the pending
+       list.
 
 Second review of the plan for stages 2 and 3
 --------------------------------------------

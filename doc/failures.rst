@@ -297,15 +297,24 @@ Pull-down code moves 2 LSB under strobe ripple at a common tap shift
 --------------------------------------------------------------------
 
 In the model sweep at tt, with both divider taps 0.5 LSB (14.5 mV) low, the
-first pull-up decision keeps its bit by 0.03 mV. A +5 mV VDD step at the strobe,
-with the fitted a_A of -8 mV/V, lowers the upper threshold by 0.04 mV, so the
-pull-up ends at 15 instead of 16. RPU2 takes that code, and the midpoint at
-pull-down code 16 then lies 0.40 mV below the lower threshold, so the pull-down
-ends at 15 instead of 17. The pull-down search inherits every pull-up flip
-through RPU2, and because the taps sit half an LSB either side of VDDIO/2, one
-common shift brings both searches near a boundary at once. No fix has been made
-yet, and the row stands on the pending list. At the nominal thresholds the
-smallest decision margin at tt is 13.8 mV (model).
+first pull-up decision keeps its bit by 0.03 mV. A VDD step at the strobe,
+with the fitted a_A of -8 mV/V, lowers the upper threshold by more than that,
+so the pull-up ends at 15 instead of 16. RPU2 takes that code, and the
+pull-down then ends at 15 instead of 17. The pull-down search inherits every
+pull-up flip through RPU2, so it moves by 2 LSB whenever the pull-up flips and
+its own last decision lies near its boundary in the same direction.
+
+The sweep first applied 5 mV of VDD at the strobe, which is the budget's
+threshold disturbance and not the testbench's supply step. It now applies the
+100 mV step that the ``ripple`` testbench's square makes at every strobe, and
+a second grid moves each tap on its own over one LSB. With the fitted terms,
+4.25e-4 of those positions move the pull-down by 2 LSB at tt, and none at the
+other corners (``make sweep``, model). Two changes were tried in the model on a
+1000 by 1000 grid at tt. Cutting a_A and a_B tenfold, as a supply filter on
+the comparator would, leaves 1.71e-4 of the positions. Cutting them a
+hundredfold leaves none on that grid, but the 2 LSB shift remains for any
+nonzero coupling when both thresholds sit on their boundaries. No filter was
+built in transistors, and the row stays open.
 
 Leg gates stepped when the pre-driver woke on a VDDIO ramp
 ----------------------------------------------------------
@@ -337,3 +346,66 @@ order and the closing ``antenna: done``. The first clean run also left two
 feedback areas with no violation printed, both extraction warnings from the
 dummy switches, so the script now clears the feedback before ``antennacheck``
 and the parser requires the count to agree with the violations printed.
+
+Power-on detector released the shifters on a VDDIO ramp
+-------------------------------------------------------
+
+With VDD absent and VDDIO ramping in 10 us at slow_cold, no thick-oxide device
+of ``por`` conducted below about 1.4 V of VDDIO. ``hold``, ``holdb`` and
+``off`` sat where their own capacitances divided VDDIO (0.34, 0.5 and 0.3 of
+it), so the shifters were not held at all. At 1.39 V the buffer woke with
+``hold`` still low, and ``off`` fell to 0 V until the 0.42/20 loads lifted
+``hold`` at 1.5 V. MIM capacitors now hold each node near its off state while
+nothing conducts: 3 by 3 um from VDDIO to ``hold``, 8 by 8 um from ``holdb`` to
+VSSD and 20 by 20 um from VDDIO to ``off``. A kept path (two 0.42/4 PMOS with
+gates on VDD and ``holdb``) holds ``hold`` high with VDD absent and carries no
+current with VDD present. ``off`` now stays at 0.93 of VDDIO or more on a
+10 us and a 200 us ramp at every corner and crossing (``tb/blocks/por_ramp.sp``,
+schematic, ``signoff sim ... por_ramp``). Every shifter holds its off state from
+1.0 V of VDDIO up. A 5 by 5 um hold capacitor delayed the falling trip to
+1.161 V at slow, under its 1.15 V floor by too little margin, so 3 by 3 um is
+used (1.180 V).
+
+Power-on detector current at the hot fast crossing
+--------------------------------------------------
+
+The three 0.42/20 loads of ``por`` drew 0.133 uA from VDDIO at ff, 85 C, VDD
+1.62 V and VDDIO 3.6 V, against its 0.1 uA budget. Five in series draw
+0.080 uA there and 0.021 uA at tt (schematic, ``signoff sim ... por``). The
+weaker load and the hold capacitor slow the response to a VDD loss while the
+pad is driven (``hiz_ns`` in the ``powerup`` testbench, below).
+
+Fixed testbench windows assumed done on the 16th edge
+-----------------------------------------------------
+
+The testbenches and the model's calibration deck placed the ripple gates, data,
+output enable and the end of each transient at fixed times after a ``done`` on
+the 16th rising edge. The reset release synchroniser moved ``done`` to the
+18th edge (1900 ns), so every such time moved by 200 ns. The model's deck was
+found still ending at 1760 ns, where it would have seen no ``done``, and now
+ends at 1960 ns.
+
+Mirror ratio of the clock monitor
+---------------------------------
+
+The first clock monitor mirrored its reference with one 4.2/4 um PMOS diode
+into 0.42/4 um ramp sources, meant as a 10 to 1 ratio. A planted fault that
+widens one source tenfold shortened the timeout only 3 to 5.4 times. At tt the
+diode needed 1.29 V of gate drive, so the reference was 2.8 uA rather than the
+6 uA estimated, and each narrow source carried about a fifth of it. In this
+PDK the narrow PMOS carries more current for its width than the wide one. The
+diode is now five copies of the source device, so identical devices set the
+ratio at 5 to 1. The timeout at tt moved from 1.49 to 1.54 us (``signoff sim
+... clock_monitor``, schematic).
+
+Pad released later after a VDD loss
+-----------------------------------
+
+With the ramp capacitors and five loads in ``por``, ``hold`` rises more slowly
+once VDD collapses, so the main legs turn off later after VDD falls through
+1.0 V while the pad is driven. ``hiz_ns`` in the ``powerup`` testbench is now
+344.95 ns at tt, 649.09 ns at slow, 121.84 ns at fast and 231.08 ns at
+slow_cold (``signoff sim ... powerup``, legs extracted), against 20.5 ns or
+less before and the row's 1000 ns. The row is met. A faster release would need
+a stronger load, which costs the VDDIO current that the five loads saved, and
+no such change was tried.

@@ -271,36 +271,46 @@ Sweep under strobe ripple
 
 The sweep shows how close a comparator threshold can sit to a code boundary
 before a supply step at the strobe moves a code. You run it outside CI with
-``python3 -m model.sweep``. At each corner it first runs ``signoff sim
-signoff/zq_driver.toml model_fit --corner CORNER --samples 0 --out
-build/sweep/CORNER`` and reads the printed parameters, so every figure comes
-from block simulations made for that run.
+``make sweep`` (``python3 -m model.sweep``). At each corner it first runs
+``signoff sim signoff/zq_driver.toml model_fit --corner CORNER --samples 0
+--out build/sweep/CORNER`` and reads the printed parameters, so every figure
+comes from block simulations made for that run. With ``--fitted`` it reads the
+logs already in those folders instead.
 
 Both divider taps are moved together from -0.5 to +0.5 LSB of their own
 replica node (ZQ for the upper tap, the RPU2-RPD midpoint for the lower one) in
 steps of 0.1 LSB. At every threshold the search is run quiet, then with VDD
-5 mV above and 5 mV below its value at every strobe, which moves the thresholds
-by ``a_a dV`` and ``a_b dV``. The threshold ramp of ``model_fit`` reads ``a_a``
-and ``a_b`` only to one ramp step (8 mV/V), so every point is also run with
-each term at both ends of that step, in all nine combinations. The ratio error
-``e_ratio`` is swept across one LSB of impedance about its fitted value. It
-acts on the main legs alone, so it widens the impedance range and leaves the
-codes unchanged. Noise is left out, and the systematic offsets are kept.
+100 mV above and 100 mV below its value at every strobe, which is the step that
+the ``ripple`` testbench's square makes at each strobe. The step moves the
+thresholds by ``a_a dV`` and ``a_b dV``. The threshold ramp of ``model_fit``
+reads ``a_a`` and ``a_b`` only to one ramp step (8 mV/V), so every point is
+also run with each term at both ends of that step, in all nine combinations.
+The ratio error ``e_ratio`` is swept across one LSB of impedance about its
+fitted value. It acts on the main legs alone, so it widens the impedance range
+and leaves the codes unchanged. Noise is left out, and the systematic offsets
+are kept.
+
+A second grid moves each tap on its own over one LSB of its node, 200 positions
+a side, with the fitted ``a_a`` and ``a_b``. Mismatch leaves each threshold
+anywhere within its LSB, so the share of grid positions at which a code moves by
+more than 1 LSB is the share of parts that would show it under this ripple.
 
 The code shift of each rippled run is taken against the quiet run at the same
-threshold, as in the ``ripple`` testbench. A shift above 1 LSB is printed as a
-miss, and the script then exits with status 1. The per-threshold codes go to
-``build/sweep/thresholds.txt`` and the summary to ``build/sweep/summary.txt``.
+threshold, as in the ``ripple`` testbench. A shift above 1 LSB on either grid is
+printed as a miss, and the script then exits with status 1. The per-threshold
+codes go to ``build/sweep/thresholds.txt`` and the summary to
+``build/sweep/summary.txt``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 14 18 18 12 12
+   :widths: 12 10 12 16 16 16 14 14
 
    * - Corner
      - codes
      - LSB at ZQ (mV)
      - ``a_a``, ``a_b`` (mV/V)
-     - largest shift, pu and pd (LSB)
+     - largest shift, pu and pd, common sweep (LSB)
+     - largest shift and share above 1 LSB, pd, own taps
      - pull-up (ohm)
      - pull-down (ohm)
    * - tt
@@ -308,13 +318,15 @@ miss, and the script then exits with status 1. The per-threshold codes go to
      - 28.95
      - -7.99, -7.99
      - 1, 2 (miss)
+     - 2, 4.25e-4 (miss)
      - 47.45 to 52.82
      - 47.43 to 52.79
    * - slow
      - 22, 23
      - 21.74
      - -8.02, -8.02
-     - 0, 1
+     - 1, 1
+     - 1, 0
      - 49.04 to 52.03
      - 48.14 to 50.99
    * - fast
@@ -322,36 +334,40 @@ miss, and the script then exits with status 1. The per-threshold codes go to
      - 38.29
      - 0.02, 0.02
      - 1, 1
+     - 0, 0
      - 48.10 to 52.52
      - 48.05 to 52.47
    * - slow_cold
      - 17, 17
      - 30.51
      - 0.01, 0.01
+     - 1, 1
      - 0, 0
      - 48.94 to 52.46
      - 48.79 to 52.31
 
-The figures are from the model, with its parameters fitted in the run above
-from the schematic divider, bias, preamplifier and latch and the extracted
-legs. A 5 mV step moves a threshold by 0.04 mV with the fitted terms and by
-0.08 mV at the end of the step, far less than the 2 to 4 mV between sweep
-points. A code therefore moves only where a quiet decision lies within that
-distance of its threshold, and the largest shift in the table includes the runs
-at the ends of the step. The grid meets such points exactly where the design
-places them. At tt the taps sit half an LSB from the boundary, so the points at -0.5
-and +0.5 LSB land 0.03 mV from it, and at slow and fast the nominal threshold
-already lies 0.03 mV from the last decision.
+The figures are from the model (``make sweep``), with its parameters fitted in
+that run from the schematic divider, bias, preamplifier and latch and the
+extracted legs. The pull-up never moves by more than 1 LSB on either grid.
 
-At tt with both taps 0.5 LSB (14.5 mV) low, the first pull-up decision (trial
-code 16) keeps its bit by 0.03 mV, and the quiet pull-down keeps code 17 by
-0.65 mV. A +5 mV step lowers the pull-up threshold by 0.04 mV, the bit is
-dropped and the pull-up ends at 15 instead of 16. The pull-down search then
-runs against RPU2 at code 15, where the midpoint at pull-down code 16 lies
-0.40 mV below the lower threshold, so the pull-down ends at 15 instead of 17.
-That is a 2 LSB shift and a miss against the 1 LSB limit of the ripple rows.
-The taps lie half an LSB either side of VDDIO/2, so one common shift of half an
-LSB brings both searches near a boundary at once.
+At tt with both taps 0.5 LSB (14.5 mV) low, the first pull-up decision keeps
+its bit by 0.03 mV. A 100 mV step lowers the upper threshold by 0.8 mV, the bit
+is dropped and the pull-up ends at 15 instead of 16. The pull-down search then
+runs against RPU2 at code 15. With ``a_b`` at the upper end of its ramp step
+(0.01 mV/V) the lower threshold does not move, and the pull-down ends at 15
+instead of 17. The pull-down search inherits every pull-up flip through RPU2,
+so it moves by 2 LSB whenever the pull-up flips and its own last decision lies
+close to its boundary in the same direction. On the grid of own tap positions
+this happens at 4.25e-4 of the positions at tt with the fitted terms, and at
+none at the other corners.
 
-At fast the 1 LSB shifts appear only with the bound of ``a_a`` (-7.98 mV/V),
-and with the fitted term the codes do not move.
+Two changes were tried in the model at tt, on the 1000 by 1000 grid of own tap
+positions (a script run outside the repository with the ``tap_grid`` function
+of ``model/sweep.py`` and the tt fit of the run above). A supply filter on the
+comparator that cuts ``a_a`` and ``a_b`` tenfold leaves the share at 1.71e-4
+(4.18e-4 unfiltered on that grid). A hundredfold cut leaves no position above
+1 LSB on that grid, but a pull-up threshold that lies closer to its boundary
+than the 0.008 mV step still flips, and ``tests/test_sweep.py`` shows the 2 LSB
+shift for any nonzero coupling with both thresholds on their boundaries. No
+filter was built in transistors for that reason. The row stays open on the
+pending list.

@@ -18,9 +18,11 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 2.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports cmp]
 
-# Reset comes from a core register on the same clock
-set_input_delay -clock clk -max [expr 0.2 * $period] [get_ports rst_n]
-set_input_delay -clock clk -min 0.3 [get_ports rst_n]
+# Leave the reset and clock-monitor inputs untimed
+# Both assert at any time and only reach the release synchroniser, whose second
+# flop releases the search registers on the clock, so that path alone is timed.
+set_input_delay -clock clk 0.0 [get_ports {rst_n clk_lost}]
+set_false_path -from [get_ports {rst_n clk_lost}]
 
 # A code must reach its level shifter within 10 ns of the rising edge, so the
 # replica settles before the strobe.

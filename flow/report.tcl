@@ -14,3 +14,11 @@ foreach corner $::env(CORNERS) {
 }
 
 close $report
+
+# Recovery and removal at the asynchronous reset pins
+set async_report $::env(REPORTS_DIR)/7_async.rpt
+close [open $async_report w]
+foreach corner $::env(CORNERS) {
+  report_checks -corner $corner -path_delay max -to [all_registers -async_pins] -format full >> $async_report
+  report_checks -corner $corner -path_delay min -to [all_registers -async_pins] -format full >> $async_report
+}

@@ -5,9 +5,9 @@
 
 * Search logic in Icarus
 * The bridges sit only between the logic and kit buffers, never between analog blocks.
-aclk_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] logic_in
+aclk_in [clk rst_n lost cmp] [clk_d rst_n_d clk_lost_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-asearch [clk_d rst_n_d cmp_d]
+asearch [clk_d rst_n_d clk_lost_d cmp_d]
 + [rpu4_d rpu3_d rpu2_d rpu1_d rpu0_d rpd4_d rpd3_d rpd2_d rpd1_d rpd0_d
 +  pu4_d pu3_d pu2_d pu1_d pu0_d pd4_d pd3_d pd2_d pd1_d pd0_d
 +  en_rpu1_d en_rpu2_d en_rpd_d en_div_d en_bias_d en_a_d en_b_d done_d cal_err_d] zq_search
@@ -58,6 +58,11 @@ xoe_gate oe done VSSD VSSD VDD VDD drive sky130_fd_sc_hd__and2_2
 * Buffer clock and decision
 xbuf_clk clk VSSD VSSD VDD VDD strobe sky130_fd_sc_hd__buf_2
 xbuf_cmp decision VSSD VSSD VDD VDD cmp sky130_fd_sc_hd__buf_2
+
+* Detect a stopped clock
+* lost resets the search, which drops en_bias and so clears lost again.
+xclock_monitor lost strobe en_bias VDD VSSD clock_monitor
+xwire_lost lost VSSD wireload length=20 vias=4
 
 * Detect VDD
 * off holds every shifter at input 0 while VDD is low. A 0 is the off state of everything the shifters drive: replica gates, leg enables, the divider switch and its clamps, and drive, which keeps bbm from turning either half on.

@@ -517,7 +517,7 @@ rdin din_source din 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1760n 0 5n
+tran 1n 1960n 0 5n
 wrdata cal.txt v(vdd) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

@@ -8,6 +8,7 @@ TRIAL = 1 << (BITS - 1)
 TOP_CODE = (1 << BITS) - 1
 MAIN_PER_REPLICA = 4
 SETTLE_CYCLES = 3
+RELEASE_CYCLES = 2
 TEMPERATURES = (-40.0, 27.0, 85.0)
 CALIBRATION_TEMPERATURE = 27.0
 
@@ -90,9 +91,10 @@ def _phase(keep, first_cycle, phase, decisions):
 
 
 def search(p: Parameters) -> Result:
-    # Count rising edges from reset release: edge 1 powers up, three settle
+    # Count rising edges from reset release
+    # Edges 1 and 2 pass the release through the synchroniser, edge 3 powers up and three settle.
     decisions = []
-    first_pu = 1 + SETTLE_CYCLES + 1
+    first_pu = RELEASE_CYCLES + 1 + SETTLE_CYCLES + 1
     code_pu, cycle = _phase(lambda code: pull_up_keep(p, code), first_pu, "pu", decisions)
 
     # One edge hands the code to RPU2, then the pull-down bits

@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast", "slow_cold")
 STRIDE = 10
 FRACTIONS = tuple(index / STRIDE for index in range(-STRIDE // 2, STRIDE // 2 + 1))
-STROBE_STEP = 5e-3
+# The ripple testbench's VDD square falls or rises by its full 100 mV at every strobe.
+STROBE_STEP = 0.1
+GRID_POINTS = 200
 RIPPLE_LIMIT_LSB = 1
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ("tap_hi_ratio", "tap_lo_ratio", "g_sub_pu_us", "g_sub_pd_us", "e_ratio_pu_pct", "e_ratio_pd_pct",
@@ -117,7 +119,8 @@ def ripple_codes(p, a_a, a_b, dv):
     return result.code_pu, result.code_pd
 
 
-def sweep_corner(p, e_ratio_pu, e_ratio_pd, fractions=FRACTIONS, ratio_fractions=FRACTIONS, step=STROBE_STEP):
+def sweep_corner(p, e_ratio_pu, e_ratio_pd, fractions=FRACTIONS, ratio_fractions=FRACTIONS, step=STROBE_STEP,
+                 grid=True):
     """Codes, shifts and impedances over the threshold and ratio sweeps, quiet and rippled."""
     nominal = search(p)
     lsb = node_lsb(p, nominal.code_pu, nominal.code_pd)
@@ -152,7 +155,31 @@ def sweep_corner(p, e_ratio_pu, e_ratio_pd, fractions=FRACTIONS, ratio_fractions
             "r_pu": (min(impedances_pu), max(impedances_pu)), "r_pd": (min(impedances_pd), max(impedances_pd)),
         })
     return {"nominal": (nominal.code_pu, nominal.code_pd), "lsb": lsb, "terms_a": terms_a, "terms_b": terms_b,
-            "ratio_pu": (min(ratio_pu), max(ratio_pu)), "ratio_pd": (min(ratio_pd), max(ratio_pd)), "rows": rows}
+            "ratio_pu": (min(ratio_pu), max(ratio_pu)), "ratio_pd": (min(ratio_pd), max(ratio_pd)), "rows": rows,
+            "grid": tap_grid(p, lsb, step=step) if grid else None}
+
+
+def tap_grid(p, lsb, points=GRID_POINTS, step=STROBE_STEP):
+    """Shifts over independent tap positions, each over one LSB of its own node, with the fitted terms."""
+    offsets = [(index + 0.5) / points - 0.5 for index in range(points)]
+    counts = {"pu": 0, "pd": 0}
+    worst = {"pu": 0, "pd": 0}
+    for fraction_a in offsets:
+        for fraction_b in offsets:
+            point = replace(p, k_hi=p.k_hi + fraction_a * lsb[0] / p.vddio,
+                            k_lo=p.k_lo + fraction_b * lsb[1] / p.vddio)
+            quiet = search(point)
+            moved = {"pu": 0, "pd": 0}
+            for dv in (step, -step):
+                code_pu, code_pd = ripple_codes(point, p.a_a, p.a_b, dv)
+                moved["pu"] = max(moved["pu"], abs(code_pu - quiet.code_pu))
+                moved["pd"] = max(moved["pd"], abs(code_pd - quiet.code_pd))
+            for half in ("pu", "pd"):
+                worst[half] = max(worst[half], moved[half])
+                counts[half] += moved[half] > RIPPLE_LIMIT_LSB
+    total = points * points
+    return {"points": points, "worst_pu": worst["pu"], "worst_pd": worst["pd"],
+            "share_pu": counts["pu"] / total, "share_pd": counts["pd"] / total}
 
 
 def worst_shift(rows, half, kind=None):
@@ -182,6 +209,10 @@ def summarize(sweep):
     summary["codes_pd"] = sorted({shift["code_pd"] for row in rows for shift in row["shifts"]} |
                                  {row["quiet"][1] for row in rows})
     summary["miss"] = max(summary["shift_pu"], summary["shift_pd"]) > RIPPLE_LIMIT_LSB
+    grid = sweep.get("grid")
+    if grid is not None:
+        summary["grid"] = grid
+        summary["miss"] = summary["miss"] or max(grid["worst_pu"], grid["worst_pd"]) > RIPPLE_LIMIT_LSB
     return summary
 
 
@@ -209,10 +240,19 @@ def corner_table(corner, sweep):
 
 def quotable(corner, summary):
     verdict = "a miss against the 1 LSB ripple limit" if summary["miss"] else "within the 1 LSB ripple limit"
-    return (f"{corner}: with a VDD step of +5 mV or -5 mV at every strobe, and both divider taps moved together "
-            f"across one LSB of the replica node in tenths of an LSB, the model's largest code shift is "
-            f"{summary['shift_pu']} LSB in the pull-up and {summary['shift_pd']} LSB in the pull-down ({verdict}). "
-            f"Over the same sweep, with e_ratio across one LSB of impedance, the calibrated impedance is "
+    step = STROBE_STEP * 1e3
+    grid = summary.get("grid")
+    grid_text = ""
+    if grid is not None:
+        grid_text = (f"With each tap on its own over one LSB ({grid['points']} by {grid['points']} positions, fitted "
+                     f"terms), the largest shift is {grid['worst_pu']} LSB (pull-up) and {grid['worst_pd']} LSB "
+                     f"(pull-down), and a code moves by more than 1 LSB at {grid['share_pu']:.2e} (pull-up) and "
+                     f"{grid['share_pd']:.2e} (pull-down) of the positions. ")
+    return (f"{corner}: with a VDD step of +{step:.0f} mV or -{step:.0f} mV at every strobe, and both divider taps "
+            f"moved together across one LSB of the replica node in tenths of an LSB, the model's largest code shift "
+            f"is {summary['shift_pu']} LSB in the pull-up and {summary['shift_pd']} LSB in the pull-down ({verdict}). "
+            f"{grid_text}"
+            f"Over the common sweep, with e_ratio across one LSB of impedance, the calibrated impedance is "
             f"{summary['r_pu'][0]:.2f} to {summary['r_pu'][1]:.2f} ohm (pull-up) and "
             f"{summary['r_pd'][0]:.2f} to {summary['r_pd'][1]:.2f} ohm (pull-down).")
 
@@ -222,6 +262,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/zq_driver.toml")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--output", default=str(ROOT / "build" / "sweep"))
+    parser.add_argument("--fitted", action="store_true",
+                        help="read the model_fit logs already under the output folder instead of running model_fit")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
@@ -231,7 +273,10 @@ def main(argv=None):
     try:
         for corner in arguments.corners:
             folder = output / corner
-            figures = run_fit(arguments.config, corner, folder)
+            if arguments.fitted:
+                figures = read_fit(folder / "spec" / "model_fit" / corner / "command.log")
+            else:
+                figures = run_fit(arguments.config, corner, folder)
             nominal = replace(montecarlo.nominal_parameters(figures, corner_vddio(corner)),
                               a_a=figures["a_a_mv_per_v"] * 1e-3, a_b=figures["a_b_mv_per_v"] * 1e-3)
             print(f"sweep: {corner} fitted from {folder}, codes {search(nominal).code_pu}, {search(nominal).code_pd}",
@@ -245,7 +290,7 @@ def main(argv=None):
     # Write the point tables and the summary
     detail, summary_lines, quotes = [], [], []
     summary_lines.append("corner     codes   lsb_zq_mv  lsb_mid_mv  a_a_mv_per_v  a_b_mv_per_v  shift_pu  shift_pd  "
-                         "verdict  r_pu_ohm          r_pd_ohm          margin_mv")
+                         "verdict  r_pu_ohm          r_pd_ohm          margin_mv  grid_pu  grid_pd  share_pu  share_pd")
     for corner, (figures, sweep, summary) in results.items():
         detail += corner_table(corner, sweep) + [""]
         summary_lines.append(
@@ -253,7 +298,8 @@ def main(argv=None):
             f"{sweep['lsb'][1] * 1e3:10.2f}  {figures['a_a_mv_per_v']:12.2f}  {figures['a_b_mv_per_v']:12.2f}  "
             f"{summary['shift_pu']:8d}  {summary['shift_pd']:8d}  {'miss' if summary['miss'] else 'met':7s}  "
             f"{summary['r_pu'][0]:6.2f} to {summary['r_pu'][1]:6.2f}  {summary['r_pd'][0]:6.2f} to {summary['r_pd'][1]:6.2f}  "
-            f"{summary['margin'] * 1e3:9.3f}")
+            f"{summary['margin'] * 1e3:9.3f}  {summary['grid']['worst_pu']:7d}  {summary['grid']['worst_pd']:7d}  "
+            f"{summary['grid']['share_pu']:8.2e}  {summary['grid']['share_pd']:8.2e}")
         quotes.append(quotable(corner, summary))
     (output / "thresholds.txt").write_text("\n".join(detail))
     (output / "summary.txt").write_text("\n".join(summary_lines + [""] + quotes) + "\n")

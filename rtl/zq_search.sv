@@ -4,6 +4,7 @@
 module zq_search (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clk_lost,
     input  logic       cmp,
     output logic [4:0] rpu_code,
     output logic [4:0] rpd_code,
@@ -32,6 +33,9 @@ module zq_search (
   localparam logic [4:0] TRIAL = 5'b10000;
   localparam logic [1:0] SETTLE_CYCLES = 2'd3;
 
+  logic       reset_n;
+  logic       release_first;
+  logic       release_n;
   state_t     state;
   logic [1:0] settle_count;
   logic [4:0] trial_bit;
@@ -46,8 +50,25 @@ module zq_search (
   assign keep        = (state == SEARCH_PD) ? cmp : !cmp;
   assign next_code   = (keep ? search_code : (search_code & ~trial_bit)) | (trial_bit >> 1);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Combine reset with the clock monitor
+  assign reset_n = rst_n & !clk_lost;
+
+  // Release reset on the second rising edge
+  // Both inputs assert at any time and reset every register at once. Only the
+  // release is synchronised, so every search register leaves reset on one edge.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      release_first <= 1'b0;
+      release_n     <= 1'b0;
+    end else begin
+      release_first <= 1'b1;
+      release_n     <= release_first;
+    end
+  end
+
+  // Step the search on each rising edge
+  always_ff @(posedge clk or negedge release_n) begin
+    if (!release_n) begin
       state        <= IDLE;
       settle_count <= '0;
       trial_bit    <= '0;

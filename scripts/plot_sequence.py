@@ -18,9 +18,9 @@ DEFAULT_RUN = "build/datasheet/cal_tt/spec/cal/tt/cal.txt"
 LABEL = ("extracted legs, other blocks schematic, tt\n"
          "run: signoff sim tb/datasheet.toml cal --corner tt --samples 0 --out build/datasheet/cal_tt")
 PERIOD = 100e-9
-CYCLES = 17
+CYCLES = 19
 STROBE_READ = 60e-9
-DECIDING_CYCLES = list(range(4, 9)) + list(range(10, 15))
+DECIDING_CYCLES = list(range(6, 11)) + list(range(12, 17))
 
 
 def bus(trace, prefix, when):

@@ -14,9 +14,9 @@ vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})
 cpad pad 0 10p
 
 * Enable after done, then a 50 MHz pattern
-voe oe_source 0 pwl(0 0 1750n 0 1750.5n {vdd})
+voe oe_source 0 pwl(0 0 1950n 0 1950.5n {vdd})
 roe oe_source oe 50
-vdin din_source 0 pulse(0 {vdd} 1760n 0.5n 0.5n 9.5n 20n)
+vdin din_source 0 pulse(0 {vdd} 1960n 0.5n 0.5n 9.5n 20n)
 rdin din_source din 50
 
 .save v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
@@ -25,7 +25,7 @@ rdin din_source din 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 1930n 0 5n
+tran 1n 2130n 0 5n
 wrdata data.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(pad)
 .endc
 

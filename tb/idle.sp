@@ -12,9 +12,9 @@ vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd})
 
 * Pad driven low, then high
 cpad pad 0 10p
-voe oe_source 0 pwl(0 0 1750n 0 1750.5n {vdd})
+voe oe_source 0 pwl(0 0 1950n 0 1950.5n {vdd})
 roe oe_source oe 50
-vdin din_source 0 pwl(0 0 2800n 0 2800.5n {vdd})
+vdin din_source 0 pwl(0 0 3000n 0 3000.5n {vdd})
 rdin din_source din 50
 
 .save v(vdd) v(clk) v(rst_n) v(done) v(din) i(vvddio)
@@ -23,7 +23,7 @@ rdin din_source din 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3850n 0 5n
+tran 1n 4050n 0 5n
 wrdata idle.txt v(vdd) v(clk) v(rst_n) v(done) v(din) i(vvddio)
 .endc
 

@@ -8,8 +8,8 @@
 
 * Two calibrations, ZQ open and then shorted to VSSA
 * Icarus runs once in an ngspice process, so both share one transient.
-vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd} 1800n {vdd} 1800.5n 0 1875n 0 1875.5n {vdd})
-vshort short 0 pwl(0 0 1810n 0 1811n 1)
+vrst rst_source 0 pwl(0 0 175n 0 175.5n {vdd} 2000n {vdd} 2000.5n 0 2075n 0 2075.5n {vdd})
+vshort short 0 pwl(0 0 2010n 0 2011n 1)
 szq zq 0 short 0 zq_short
 .model zq_short sw vt=0.5 vh=0.1 ron=0.01 roff=1e9
 
@@ -28,7 +28,7 @@ voe oe 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3550n 0 5n
+tran 1n 3950n 0 5n
 wrdata zq_fault.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)

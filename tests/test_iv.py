@@ -10,11 +10,11 @@ from test_zqpad import square, write_table
 VDD = 1.8
 VDDIO = 3.3
 STEP = 1e-9
-FIRST = 1850e-9
+FIRST = 2050e-9
 HALF = 2350e-9
-STOP = 6450e-9
-DONE = 1700.3e-9
-DIN_FALL = 4100e-9
+STOP = 6650e-9
+DONE = 1900.3e-9
+DIN_FALL = 4300e-9
 SERIES = 1.0
 
 def sweep_points(start):
@@ -81,7 +81,7 @@ def iv_columns(pull_up_ohm, pull_down_ohm, capacitance=0.0, code_pu=16, code_pd=
         "v(rst_n)": square(grid, [150e-9], VDD),
         "v(done)": square(grid, [DONE], VDD),
         "v(cal_err)": [0.0] * len(grid),
-        "v(din)": square(grid, [1750e-9, DIN_FALL], VDD),
+        "v(din)": square(grid, [1950e-9, DIN_FALL], VDD),
         "v(sweep)": sweep,
         "v(pad)": pad,
         "i(vsweep)": current,
@@ -188,13 +188,13 @@ def test_table_round_trip_and_garbled_table(tmp_path):
 # Sub-leg currents
 
 def cycle_columns(pull_up_codes, pull_down_codes, zq_volts, pull_down_amps, divider_amps=80e-6):
-    """Sixteen search cycles from the release at 150 ns: RPU1 on in cycles 1 to 9, RPU2 and RPD in 10 to 15.
+    """Eighteen search cycles from the release at 150 ns: RPU1 on in cycles 3 to 11, RPU2 and RPD in 12 to 17.
 
-    pull_up_codes and zq_volts hold one entry for each cycle 1 to 9, pull_down_codes and
-    pull_down_amps one for each cycle 10 to 15.
+    pull_up_codes and zq_volts hold one entry for each cycle 3 to 11, pull_down_codes and
+    pull_down_amps one for each cycle 12 to 17.
     """
-    grid = [index * STEP for index in range(2001)]
-    clock_edges = [edge for n in range(1, 21) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
+    grid = [index * STEP for index in range(2201)]
+    clock_edges = [edge for n in range(1, 23) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
 
     def cycle(time):
         return int((time - 200e-9) // 100e-9) + 1 if time >= 200e-9 else 0
@@ -202,17 +202,17 @@ def cycle_columns(pull_up_codes, pull_down_codes, zq_volts, pull_down_amps, divi
     rpu, rpd, zq, supply = [], [], [], []
     for time in grid:
         number = cycle(time)
-        if 1 <= number <= 9:
-            volts = zq_volts[number - 1]
-            rpu.append(pull_up_codes[number - 1])
+        if 3 <= number <= 11:
+            volts = zq_volts[number - 3]
+            rpu.append(pull_up_codes[number - 3])
             rpd.append(0)
             zq.append(volts)
             supply.append(volts / 200 + divider_amps)
-        elif 10 <= number <= 15:
+        elif 12 <= number <= 17:
             rpu.append(pull_up_codes[-1])
-            rpd.append(pull_down_codes[number - 10])
+            rpd.append(pull_down_codes[number - 12])
             zq.append(0.0)
-            supply.append(pull_down_amps[number - 10] + divider_amps)
+            supply.append(pull_down_amps[number - 12] + divider_amps)
         else:
             rpu.append(0)
             rpd.append(0)
@@ -225,9 +225,9 @@ def cycle_columns(pull_up_codes, pull_down_codes, zq_volts, pull_down_amps, divi
         "v(rst_n)": square(grid, [150e-9], VDD),
         "i(vvddio)": [-amps for amps in supply],
         "v(zq)": zq,
-        "v(xdut.en_rpu1)": square(grid, [200e-9, 1100e-9], VDD),
-        "v(xdut.en_rpu2)": square(grid, [1100e-9, 1700e-9], VDD),
-        "v(xdut.en_rpd)": square(grid, [1100e-9, 1700e-9], VDD),
+        "v(xdut.en_rpu1)": square(grid, [400e-9, 1300e-9], VDD),
+        "v(xdut.en_rpu2)": square(grid, [1300e-9, 1900e-9], VDD),
+        "v(xdut.en_rpd)": square(grid, [1300e-9, 1900e-9], VDD),
     }
     for prefix, codes in (("rpu", rpu), ("rpd", rpd)):
         for bit in range(5):

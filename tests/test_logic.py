@@ -97,6 +97,17 @@ def test_logic_bench_fails_on_garbled_case(tmp_path, monkeypatch, capsys):
     assert "failures =" not in capsys.readouterr().out
 
 
+def test_logic_bench_fails_on_case_without_power_up_cycle(tmp_path, monkeypatch, capsys):
+    case = fixture("logic_tt.txt").replace("power_up_cycle 3\n", "")
+    (tmp_path / "logic_tt.txt").write_text(case)
+    index = tmp_path / "logic_index.txt"
+    index.write_text(logic.HEADER + "\nlogic_tt.txt\n")
+    monkeypatch.setattr(logic, "CASE_INDEX", index)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic"]) != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
 def test_logic_bench_passes_the_search_logic(tmp_path, monkeypatch, capsys):
     print("running the logic bench on rtl/zq_search.sv")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -115,6 +126,38 @@ def test_logic_bench_catches_unflipped_keep_sense(tmp_path, monkeypatch, capsys)
     output = capsys.readouterr().out
     assert "failures = 0" not in output
     assert "failing case: tt_offset_b_pos" in output
+
+
+def changed_logic(tmp_path, monkeypatch, old, new):
+    """Run the logic bench on a copy of the search logic with one text replaced."""
+    text = (ROOT / "rtl" / "zq_search.sv").read_text()
+    assert text.count(old) == 1, f"{old!r} is not in the search logic once"
+    changed = tmp_path / "zq_search.sv"
+    changed.write_text(text.replace(old, new))
+    monkeypatch.setattr(logic, "RTL", changed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic"]) == 0
+
+
+def test_logic_bench_catches_release_without_synchroniser(tmp_path, monkeypatch, capsys):
+    print("running the logic bench on a search released straight from its reset inputs")
+    changed_logic(tmp_path, monkeypatch, "posedge clk or negedge release_n) begin\n    if (!release_n)",
+                  "posedge clk or negedge reset_n) begin\n    if (!reset_n)")
+    output = capsys.readouterr().out
+    assert "failures = 0" not in output
+    assert "failing case: tt" in output
+
+
+def test_logic_bench_catches_single_flop_release(tmp_path, monkeypatch, capsys):
+    print("running the logic bench on a one-flop release")
+    changed_logic(tmp_path, monkeypatch, "release_n     <= release_first;", "release_n     <= 1'b1;")
+    assert "failures = 0" not in capsys.readouterr().out
+
+
+def test_logic_bench_catches_ignored_clock_loss(tmp_path, monkeypatch, capsys):
+    print("running the logic bench on a search that ignores clk_lost")
+    changed_logic(tmp_path, monkeypatch, "assign reset_n = rst_n & !clk_lost;", "assign reset_n = rst_n;")
+    assert "failures = 0" not in capsys.readouterr().out
 
 
 # Reset test output

@@ -94,14 +94,14 @@ def test_search_hand_worked(name, p, code_pu, code_pd, cal_err):
     print(f"search case {name}")
     result = search(p)
     assert (result.code_pu, result.code_pd, result.cal_err) == (code_pu, code_pd, cal_err)
-    assert result.done_cycles == 16
+    assert result.done_cycles == 18
 
 
 def test_search_decisions_follow_the_search_logic():
     result = search(Parameters(3.3, 200, 1 / (200 * 28.5), 0.5, 0.5))
     assert result.decisions == [
-        (5, "pu", 16, True), (6, "pu", 24, False), (7, "pu", 20, False), (8, "pu", 18, False), (9, "pu", 17, False),
-        (11, "pd", 16, False), (12, "pd", 8, True), (13, "pd", 12, True), (14, "pd", 14, True), (15, "pd", 15, True),
+        (7, "pu", 16, True), (8, "pu", 24, False), (9, "pu", 20, False), (10, "pu", 18, False), (11, "pu", 17, False),
+        (13, "pd", 16, False), (14, "pd", 8, True), (15, "pd", 12, True), (16, "pd", 14, True), (17, "pd", 15, True),
     ]
 
 
@@ -223,9 +223,9 @@ def synthetic_fit():
 
 
 @pytest.mark.parametrize("transistors, error", [
-    ({"code_pu": 17, "code_pd": 13, "done_cycles": 16}, 2),
-    ({"code_pu": 14, "code_pd": 16, "done_cycles": 16}, 2),
-    ({"code_pu": 16, "code_pd": 15, "done_cycles": 16}, 0),
+    ({"code_pu": 17, "code_pd": 13, "done_cycles": 18}, 2),
+    ({"code_pu": 14, "code_pd": 16, "done_cycles": 18}, 2),
+    ({"code_pu": 16, "code_pd": 15, "done_cycles": 18}, 0),
 ])
 def test_code_error_takes_the_worse_code(transistors, error):
     corner = blocks.Corner("tt", 1.8, 3.3, 27.0, "header", "netlist")

@@ -145,7 +145,7 @@ GATES_UP = ["v(xdut.gp_base)"] + [f"v(xdut.gp{bit})" for bit in range(5)]
 GATES_DOWN = ["v(xdut.gn_base)"] + [f"v(xdut.gn{bit})" for bit in range(5)]
 
 
-def powerup_columns(done_edge=16, release_after_loss=200e-9, novdd_ua=0.3, pad_spike_ua=0.0,
+def powerup_columns(done_edge=18, release_after_loss=200e-9, novdd_ua=0.3, pad_spike_ua=0.0,
                     late_spike_ua=0.0, drive_low=False):
     """The run of tb/powerup.sp with known figures; VDD falls through 1.0 V at 36.444 us."""
     step = 10e-9
@@ -193,7 +193,7 @@ def test_powerup_known(tmp_path):
     figures = powerup_figures(tmp_path)
     assert figures["iddio_novdd_ua"] == pytest.approx(0.3, rel=0.01)
     assert figures["pad_leak_ua"] == pytest.approx(0.1, rel=0.01)
-    assert figures["done_cycles"] == 16
+    assert figures["done_cycles"] == 18
     assert figures["hiz_ns"] == pytest.approx(200, abs=15)
 
 
@@ -252,3 +252,121 @@ def test_pad_mean_ignores_short_spike(tmp_path):
 def test_pad_mean_sees_a_driven_pad(tmp_path):
     figures = powerup_figures(tmp_path, pad_spike_ua=2000.0)
     assert figures["pad_leak_mean_ua"] > 1000
+
+
+# VDDIO ramp with VDD absent
+
+RAMP_POINTS = [(0, 0), (10e-6, VDDIO), (20e-6, VDDIO), (30e-6, 0), (40e-6, 0), (240e-6, VDDIO), (250e-6, VDDIO)]
+
+
+def ramp_columns(share=0.95, dips=(), wrong=(), vdd_level=0.0):
+    """off at a share of VDDIO, lowered to each dip's share in a band of VDDIO on one ramp, and held outputs
+    wrong in a band of VDDIO; dips are (ramp, vddio, share) and wrong are (ramp, vddio, name)."""
+    step = 0.05e-6
+    time = [index * step for index in range(int(round(250e-6 / step)) + 1)]
+    vddio = pwl(time, RAMP_POINTS)
+    ramp = [0 if t <= 20e-6 else 1 for t in time]
+    rising = [t <= 10e-6 or 40e-6 <= t <= 240e-6 for t in time]
+
+    def near(index, which, level):
+        return rising[index] and ramp[index] == which and abs(vddio[index] - level) < 0.05
+
+    off = []
+    for index, v in enumerate(vddio):
+        lowered = [dip_share for which, level, dip_share in dips if near(index, which, level)]
+        off.append(min([share] + lowered) * v)
+    columns = {"time": time, "v(vdd)": [vdd_level] * len(time), "v(vddio)": vddio, "v(off)": off}
+    for out in ("v(data)", "v(pu0_h)", "v(en_div_h)"):
+        columns[out] = [0.0] * len(time)
+        columns[out[:-1] + "b)"] = list(vddio)
+    for which, level, name in wrong:
+        for index, v in enumerate(vddio):
+            if near(index, which, level):
+                columns[name][index] = v if name.endswith("_h)") or name == "v(data)" else 0.0
+    return columns
+
+
+def ramp_figures(tmp_path, **options):
+    write_table(tmp_path / "por_ramp.txt", ramp_columns(**options))
+    return powerup.por_ramp(tmp_path)
+
+
+def test_ramp_known(tmp_path):
+    figures = ramp_figures(tmp_path, share=0.95)
+    assert figures["off_min_share"] == pytest.approx(0.95, abs=0.002)
+    assert figures["held_errors"] == 0
+    assert figures["held_wrong_vddio_v"] == 0
+
+
+def test_ramp_off_at_half_supply(tmp_path):
+    assert ramp_figures(tmp_path, share=0.5)["off_min_share"] == pytest.approx(0.5, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second, expected", [((0.6, 1.4), (0.8, 2.0), (0.6, 1.4)),
+                                                     ((0.8, 1.4), (0.6, 2.0), (0.6, 2.0))])
+def test_ramp_takes_the_lower_dip(tmp_path, first, second, expected):
+    figures = ramp_figures(tmp_path, dips=((0, first[1], first[0]), (1, second[1], second[0])))
+    assert figures["off_min_share"] == pytest.approx(expected[0], abs=0.002)
+    assert figures["off_min_vddio_v"] == pytest.approx(expected[1], abs=0.06)
+
+
+def test_ramp_ignores_the_falling_supply(tmp_path):
+    columns = ramp_columns()
+    columns["v(off)"] = [0.0 if 21e-6 <= t <= 29e-6 else value for t, value in zip(columns["time"], columns["v(off)"])]
+    write_table(tmp_path / "por_ramp.txt", columns)
+    assert powerup.por_ramp(tmp_path)["off_min_share"] == pytest.approx(0.95, abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["v(pu0_h)", "v(pu0_hb)", "v(data)", "v(datab)"])
+def test_ramp_counts_either_output_of_a_pair(tmp_path, name):
+    figures = ramp_figures(tmp_path, wrong=((1, 1.5, name),))
+    assert figures["held_errors"] == 1
+    assert figures["held_wrong_vddio_v"] == pytest.approx(1.55, abs=0.01)
+
+
+def test_ramp_counts_each_pair_once(tmp_path):
+    figures = ramp_figures(tmp_path, wrong=((0, 1.5, "v(pu0_h)"), (0, 1.5, "v(pu0_hb)"), (1, 2.5, "v(en_div_h)")))
+    assert figures["held_errors"] == 2
+    assert figures["held_wrong_vddio_v"] == pytest.approx(2.55, abs=0.01)
+
+
+def test_ramp_wrong_below_the_floor_is_reported_not_counted(tmp_path):
+    figures = ramp_figures(tmp_path, wrong=((0, 0.6, "v(pu0_h)"),))
+    assert figures["held_errors"] == 0
+    assert figures["held_wrong_vddio_v"] == pytest.approx(0.65, abs=0.01)
+
+
+def test_missing_ramp_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        powerup.por_ramp(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(off)", "v(vdd)", "v(pu0_hb)"])
+def test_ramp_missing_vector_fails(tmp_path, name):
+    columns = ramp_columns()
+    del columns[name]
+    write_table(tmp_path / "por_ramp.txt", columns)
+    with pytest.raises(WaveformError):
+        powerup.por_ramp(tmp_path)
+
+
+def test_ramp_with_vdd_present_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        ramp_figures(tmp_path, vdd_level=1.8)
+
+
+def test_ramp_without_second_ramp_fails(tmp_path):
+    columns = ramp_columns()
+    columns["v(vddio)"] = [value if t <= 30e-6 else 0.0 for t, value in zip(columns["time"], columns["v(vddio)"])]
+    write_table(tmp_path / "por_ramp.txt", columns)
+    with pytest.raises(WaveformError):
+        powerup.por_ramp(tmp_path)
+
+
+def test_ramp_garbled_line_fails(tmp_path):
+    path = write_table(tmp_path / "por_ramp.txt", ramp_columns())
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError):
+        powerup.por_ramp(tmp_path)

@@ -93,7 +93,7 @@ def test_shifted_moves_both_taps_by_their_own_lsb():
 
 def test_sweep_finds_the_boundary_and_its_shift():
     p = pull_up_on_boundary(a_a=0.01)
-    result = sweep.sweep_corner(p, 0.0, 0.0, fractions=(-0.1, 0.0, 0.1))
+    result = sweep.sweep_corner(p, 0.0, 0.0, fractions=(-0.1, 0.0, 0.1), grid=False)
     by_fraction = {row["fraction"]: row for row in result["rows"]}
     assert max(shift["pu"] for shift in by_fraction[0.0]["shifts"]) == 1
     assert max(shift["pu"] for shift in by_fraction[0.1]["shifts"]) == 0
@@ -211,3 +211,41 @@ def test_fit_run_without_a_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "", ""))
     with pytest.raises(SweepError):
         sweep.run_fit("signoff/zq_driver.toml", "tt", tmp_path)
+
+
+# ---------------------------------------------------------------- independent taps
+
+def both_on_boundary(**changes):
+    """Upper threshold on ZQ at code 16 and the lower threshold on the midpoint that the quiet codes meet."""
+    p = pull_up_on_boundary(**changes)
+    quiet_pu = search(p).code_pu
+    probe = replace(p, k_lo=0.5, v_os_b=0.0)
+    return replace(p, k_lo=0.5, v_os_b=exact_offset(midpoint_voltage(probe, quiet_pu, 16), 0.5))
+
+
+def test_grid_of_one_point_on_both_boundaries_moves_the_pull_down_by_two():
+    p = both_on_boundary(a_a=0.01, a_b=0.01)
+    lsb = sweep.node_lsb(p, 16, 16)
+    grid = sweep.tap_grid(p, lsb, points=1)
+    assert (grid["worst_pu"], grid["worst_pd"]) == (1, 2)
+    assert (grid["share_pu"], grid["share_pd"]) == (0.0, 1.0)
+
+
+def test_grid_with_the_supply_terms_swapped_in_sign_finds_the_same_worst():
+    p = both_on_boundary(a_a=-0.01, a_b=-0.01)
+    grid = sweep.tap_grid(p, sweep.node_lsb(p, 16, 16), points=1)
+    assert grid["worst_pd"] == 2
+
+
+def test_grid_without_supply_terms_moves_no_code():
+    p = both_on_boundary()
+    grid = sweep.tap_grid(p, sweep.node_lsb(p, 16, 16), points=3)
+    assert (grid["worst_pu"], grid["worst_pd"], grid["share_pd"]) == (0, 0, 0.0)
+
+
+def test_grid_counts_the_share_of_positions():
+    # Three positions a side, only the centre one sits on both boundaries
+    p = both_on_boundary(a_a=0.01, a_b=0.01)
+    grid = sweep.tap_grid(p, sweep.node_lsb(p, 16, 16), points=3)
+    assert grid["worst_pd"] == 2
+    assert grid["share_pd"] == pytest.approx(1 / 9)

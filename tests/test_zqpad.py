@@ -38,7 +38,7 @@ def grid(stop):
     return [index * STEP for index in range(int(round(stop / STEP)) + 1)]
 
 
-def calibration_columns(done_edge, code_pu, code_pd, cal_err=0, stop=2.0e-6):
+def calibration_columns(done_edge, code_pu, code_pd, cal_err=0, stop=2.2e-6):
     """A clock from 100 ns, reset released at 150 ns, done raised on the given rising edge."""
     time = grid(stop)
     clock_edges = [edge for n in range(1, int(stop / 100e-9) + 1) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
@@ -110,21 +110,21 @@ def test_mean_of_ramp():
 # Calibration figures
 
 def test_done_cycles_counts_edges_from_release(tmp_path):
-    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(16, 22, 9)))
-    assert bench.done_cycles(trace) == 16
+    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(18, 22, 9)))
+    assert bench.done_cycles(trace) == 18
     trace = read(write_table(tmp_path / "cal.txt", calibration_columns(8, 22, 9)))
     assert bench.done_cycles(trace) == 8
 
 
 def test_done_missing_prints_nothing(tmp_path):
-    columns = calibration_columns(16, 22, 9)
+    columns = calibration_columns(18, 22, 9)
     columns["v(done)"] = [0.0] * len(columns["time"])
     trace = read(write_table(tmp_path / "cal.txt", columns))
     assert bench.calibration(trace) == {}
 
 
 def test_codes_read_bit_order(tmp_path):
-    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(16, 0b10110, 0b00011, cal_err=1)))
+    trace = read(write_table(tmp_path / "cal.txt", calibration_columns(18, 0b10110, 0b00011, cal_err=1)))
     figures = bench.calibration(trace)
     assert figures["code_pu"] == 22
     assert figures["code_pd"] == 3
@@ -172,9 +172,9 @@ def test_shift_needs_every_run():
 
 def data_columns(rise_delay, fall_delay, low_level=0.0, high_level=VDDIO):
     """din toggling at 50 MHz after done; the pad follows with the given delays."""
-    columns = calibration_columns(16, 16, 16, stop=2.0e-6)
+    columns = calibration_columns(18, 16, 16, stop=2.2e-6)
     time = columns["time"]
-    din_edges = [1.75e-6 + n * 10e-9 for n in range(20)]
+    din_edges = [1.95e-6 + n * 10e-9 for n in range(20)]
     columns["v(din)"] = square(time, din_edges, VDD)
     pad_edges = [edge + 0.25e-9 + (rise_delay if n % 2 == 0 else fall_delay) - 0.25e-9 for n, edge in enumerate(din_edges)]
     pad = square(time, pad_edges, 1.0, ramp=0.5e-9)
@@ -211,9 +211,9 @@ def test_data_without_done_prints_nothing(tmp_path):
 
 # Idle current
 
-def idle_columns(low_amps, high_amps, din_rise=2.8e-6, stop=3.85e-6):
-    """Done on edge 16 (about 1.7 us), din rising at din_rise; VDDIO current -low_amps before it, -high_amps after."""
-    columns = calibration_columns(16, 16, 16, stop=stop)
+def idle_columns(low_amps, high_amps, din_rise=3.0e-6, stop=4.05e-6):
+    """Done on edge 18 (about 1.9 us), din rising at din_rise; VDDIO current -low_amps before it, -high_amps after."""
+    columns = calibration_columns(18, 16, 16, stop=stop)
     time = columns["time"]
     columns["v(din)"] = square(time, [din_rise], VDD)
     columns["i(vvddio)"] = [-(high_amps if t >= din_rise else low_amps) for t in time]
@@ -243,12 +243,12 @@ def test_idle_without_din_rise_fails(tmp_path):
 
 def test_idle_din_rising_inside_the_low_window_fails(tmp_path):
     with pytest.raises(WaveformError):
-        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, din_rise=2.4e-6))))
+        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, din_rise=2.6e-6))))
 
 
 def test_idle_window_past_run_fails(tmp_path):
     with pytest.raises(WaveformError):
-        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, stop=3.5e-6))))
+        bench.idle_current(read(write_table(tmp_path / "i.txt", idle_columns(0.4e-6, 0.4e-6, stop=3.7e-6))))
 
 
 # Command line
@@ -258,28 +258,28 @@ def test_command_fails_on_missing_waveform(tmp_path, capsys):
 
 
 def test_command_prints_figures(tmp_path, capsys):
-    columns = calibration_columns(16, 22, 9)
+    columns = calibration_columns(18, 22, 9)
     time = columns["time"]
-    columns["v(din)"] = square(time, [1.75e-6, 1.85e-6], VDD)
+    columns["v(din)"] = square(time, [1.95e-6, 2.05e-6], VDD)
     columns["v(pad)"] = [VDDIO / 2] * len(time)
-    columns["i(vpad)"] = [33e-3 if 1.75e-6 <= t < 1.85e-6 else -33e-3 if t >= 1.85e-6 else 0.0 for t in time]
+    columns["i(vpad)"] = [33e-3 if 1.95e-6 <= t < 2.05e-6 else -33e-3 if t >= 2.05e-6 else 0.0 for t in time]
     write_table(tmp_path / "cal.txt", columns)
     assert bench.main(["bench", "cal", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "code_pu = 22" in printed
-    assert "done_cycles = 16" in printed
+    assert "done_cycles = 18" in printed
     assert "r_pu_ohm = 50" in printed
 
 
 # Calibrations sharing one transient
 
 def segmented_columns(done_edges, codes_pu):
-    """Three calibrations released at 175, 1875 and 3575 ns; done raised on the given edges."""
-    stop = 5.25e-6
+    """Three calibrations released at 175, 2075 and 3975 ns; done raised on the given edges."""
+    stop = 5.85e-6
     time = grid(stop)
     clock_edges = [edge for n in range(1, int(stop / 100e-9) + 1) for edge in (n * 100e-9, n * 100e-9 + 50e-9)]
-    releases = [175e-9, 1875e-9, 3575e-9]
-    asserts = [1800e-9, 3500e-9]
+    releases = [175e-9, 2075e-9, 3975e-9]
+    asserts = [2000e-9, 3900e-9]
     reset_edges = sorted(releases + asserts)
     done_edges_times, code_edges = [], {bit: [] for bit in range(5)}
     for index, (release, edge_count, code) in enumerate(zip(releases, done_edges, codes_pu)):
@@ -308,27 +308,27 @@ def segmented_columns(done_edges, codes_pu):
 
 
 def test_calibrations_are_read_one_per_release(tmp_path):
-    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, 16, 12], [24, 21, 25])))
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([18, 18, 12], [24, 21, 25])))
     results = bench.calibrations(trace, 3)
     assert [result["code_pu"] for result in results] == [24, 21, 25]
-    assert [result["done_cycles"] for result in results] == [16, 16, 12]
+    assert [result["done_cycles"] for result in results] == [18, 18, 12]
 
 
 def test_calibration_without_done_is_empty(tmp_path):
-    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, None, 16], [24, 21, 25])))
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([18, None, 18], [24, 21, 25])))
     results = bench.calibrations(trace, 3)
     assert results[1] == {}
     assert results[2]["code_pu"] == 25
 
 
 def test_calibration_count_must_match(tmp_path):
-    trace = read(write_table(tmp_path / "r.txt", segmented_columns([16, 16, 16], [24, 21, 25])))
+    trace = read(write_table(tmp_path / "r.txt", segmented_columns([18, 18, 18], [24, 21, 25])))
     with pytest.raises(WaveformError):
         bench.calibrations(trace, 2)
 
 
 def test_ripple_figures_from_three_runs(tmp_path):
-    write_table(tmp_path / "ripple.txt", segmented_columns([16, 16, 16], [24, 21, 25]))
+    write_table(tmp_path / "ripple.txt", segmented_columns([18, 18, 18], [24, 21, 25]))
     figures = bench.ripple(tmp_path)
     assert figures["code_pu_shift_lsb"] == 3
     assert figures["code_pd_shift_lsb"] == 0

@@ -1,10 +1,8 @@
 """Figures of each bench, printed as 'name = value' for signoff's post step."""
 
-import os
 import sys
-from pathlib import Path
 
-from .waveform import WaveformError, crossings, mean, read, value_at
+from .waveform import WaveformError, bench_main, crossings, mean, read, value_at
 
 SETTLE = 50e-9
 AVERAGE = 20e-9
@@ -234,21 +232,7 @@ BENCHES = {"cal": cal, "ripple": ripple, "data": data, "idle": idle, "untrimmed"
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m zqpad.bench {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading the {argv[1]} waveforms in {folder}", file=sys.stderr)
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except WaveformError as problem:
-        print(f"zqpad: {problem}", file=sys.stderr)
-        return 1
-    if not figures:
-        print("zqpad: done never rose, so no figure is printed", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return bench_main(argv, "zqpad.bench", BENCHES, empty="done never rose, so no figure is printed")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ RESISTOR_WIDTH_UM = 2.85
 ZQ_OHM = 200.0
 PAD_LOAD = 10e-12
 SETTLED = (25e-9, 45e-9)
-CYCLES = 16
+CYCLES = 18
 
 
 def ramps(trace, start, stop):

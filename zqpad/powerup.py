@@ -1,11 +1,9 @@
 """Power-up figures."""
 
 import bisect
-import os
 import sys
-from pathlib import Path
 
-from .waveform import WaveformError, crossings, mean, read
+from .waveform import WaveformError, bench_main, crossings, mean, read
 
 
 def value_at(time, values, when):
@@ -228,19 +226,68 @@ BENCHES = {"por": por, "powerup": powerup}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m zqpad.powerup {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading the {argv[1]} waveforms in {folder}", file=sys.stderr)
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except WaveformError as problem:
-        print(f"zqpad: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return bench_main(argv, "zqpad.powerup", BENCHES)
+
+
+# Timeline of tb/blocks/por_ramp.sp
+VDDIO_RAMPS = ((0.0, 10e-6), (40e-6, 240e-6))
+RAMP_FLOOR = 0.25
+
+# Check the held shifters from 1.2 V of VDDIO up
+# Below about 1 V at ss and -40 C no shifter device conducts on a 10 us ramp, so the shifters' own capacitors set their outputs.
+HELD_FLOOR = 1.2
+
+
+def held_pairs(trace):
+    """The shifter outputs saved by the ramp deck, each with its complement."""
+    pairs = [("v(data)", "v(datab)")] if "v(data)" in trace else []
+    pairs += [(name, name[:-1] + "b)") for name in trace.columns if name.endswith("_h)")]
+    missing = [name for pair in pairs for name in pair if name not in trace]
+    if missing:
+        raise WaveformError(f"{trace.source} has no complement {missing[0]}")
+    return pairs
+
+
+def por_ramp(folder):
+    trace = read(folder / "por_ramp.txt")
+    vddio = trace["v(vddio)"]
+    if peak_in(trace, "v(vdd)", (trace.time[0], trace.time[-1])) > NOVDD_LEVEL:
+        raise WaveformError(f"{trace.source}: VDD is not absent through the run")
+    pairs = held_pairs(trace)
+    if not pairs:
+        raise WaveformError(f"{trace.source}: no shifter output is saved")
+    print(f"following off and {len(pairs)} held shifters through {len(VDDIO_RAMPS)} VDDIO ramps", file=sys.stderr)
+
+    # Find the lowest off against VDDIO on every rising ramp
+    lowest = None
+    wrong = set()
+    last_wrong = 0.0
+    for start, stop in VDDIO_RAMPS:
+        inside = [index for index, time in enumerate(trace.time)
+                  if start <= time <= stop and vddio[index] >= RAMP_FLOOR]
+        if not inside or peak_in(trace, "v(vddio)", (start, stop)) < 2 * HELD_FLOOR:
+            raise WaveformError(f"{trace.source}: VDDIO does not ramp between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+        for index in inside:
+            share = trace["v(off)"][index] / vddio[index]
+            if lowest is None or share < lowest[0]:
+                lowest = (share, vddio[index])
+
+            # Count held outputs out of their off state
+            for out, outb in pairs:
+                if trace[out][index] > vddio[index] / 2 or trace[outb][index] < vddio[index] / 2:
+                    last_wrong = max(last_wrong, vddio[index])
+                    if vddio[index] >= HELD_FLOOR:
+                        wrong.add(out)
+
+    return {
+        "off_min_share": lowest[0],
+        "off_min_vddio_v": lowest[1],
+        "held_errors": len(wrong),
+        "held_wrong_vddio_v": last_wrong,
+    }
+
+
+BENCHES["por_ramp"] = por_ramp
 
 
 if __name__ == "__main__":

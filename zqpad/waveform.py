@@ -1,6 +1,8 @@
 """Waveform tables written by ngspice's wrdata, and the crossings and averages taken from them."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -94,3 +96,22 @@ def mean(time, values, start, stop):
     points.append((stop, value_at(time, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def bench_main(argv, module, benches, empty=None):
+    """Print the figures of one bench as 'name = value' lines; 1 where the waveforms can't be read."""
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading the {argv[1]} waveforms in {folder}", file=sys.stderr)
+    try:
+        figures = benches[argv[1]](folder)
+    except WaveformError as problem:
+        print(f"zqpad: {problem}", file=sys.stderr)
+        return 1
+    if not figures and empty:
+        print(f"zqpad: {empty}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

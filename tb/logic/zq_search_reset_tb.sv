@@ -5,6 +5,7 @@ module zq_search_reset_tb;
 
   logic       clk;
   logic       rst_n;
+  logic       clk_lost;
   logic       cmp;
   logic [4:0] rpu_code, rpd_code, code_pu, code_pd;
   logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err;
@@ -20,7 +21,7 @@ module zq_search_reset_tb;
     return count;
   endfunction
 
-  // Assert reset with the clock and comparator still unknown
+  // Assert reset with the clock, clock monitor and comparator still unknown
   initial begin
     $display("output_bits = %0d", $bits(outputs));
     #100 $display("unknown_at_power_on = %0d", unknown_bits());

@@ -5,6 +5,7 @@ module zq_search_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       clk_lost = 1'b0;
   logic       cmp;
   logic [4:0] rpu_code, rpd_code, code_pu, code_pd;
   logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err;
@@ -27,7 +28,7 @@ module zq_search_tb;
   end
 
   // Count rising edges after release
-  always @(posedge clk) if (rst_n) edges++;
+  always @(posedge clk) if (rst_n && !clk_lost) edges++;
 
   task automatic check(string name, bit condition);
     if (condition) passed++;
@@ -67,7 +68,7 @@ module zq_search_tb;
     // Calibrate to codes 20 and 11
     $display("calibration to codes 20 and 11");
     calibrate(21, 12, 1'b0, 1'b0);
-    check("done on the 16th edge", edges == 16);
+    check("done on the 18th edge", edges == 18);
     check("pull-up code", code_pu == 5'd20);
     check("pull-down code", code_pd == 5'd11);
     check("no error", !cal_err);
@@ -82,17 +83,45 @@ module zq_search_tb;
     $display("asynchronous reset");
     rst_n = 1'b0;
     #10 rst_n = 1'b1;
-    repeat (3) @(posedge clk);
+    repeat (2) @(posedge clk);
+    #1 check("enables off for two edges after release", {en_rpu1, en_div, en_bias, en_a} == '0);
+    @(posedge clk);
     #1 check("enables on in the pull-up phase", en_div && en_bias && en_a && en_rpu1 && !en_b);
     #10 rst_n = 1'b0;
     #1 check("enables drop with reset", {en_rpu1, en_div, en_bias, en_a} == '0);
 
+    // Release one picosecond before a rising edge
+    $display("release just before an edge");
+    @(posedge clk);
+    #99.999 edges = 0;
+    rst_n = 1'b1;
+    wait (done);
+    #20 check("done on the 18th edge after a late release", edges == 18 && code_pu == 5'd7 && code_pd == 5'd24);
+
+    // Drop every output when the clock monitor fires with the clock stopped
+    $display("clock lost");
+    calibrate(21, 12, 1'b0, 1'b0);
+    rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    repeat (12) @(posedge clk);
+    clock_on = 1'b0;
+    #70 check("pull-down phase running", en_b && en_rpd && en_rpu2 && en_div && en_bias);
+    clk_lost = 1'b1;
+    #0.001 check("every output low 1 ps after clk_lost", {rpu_code, rpd_code, code_pu, code_pd, en_rpu1, en_rpu2, en_rpd,
+                                                           en_div, en_bias, en_a, en_b, done, cal_err} == '0);
+    #1000 check("done low with clk_lost high", !done);
+    clk_lost = 1'b0;
+    edges = 0;
+    clock_on = 1'b1;
+    wait (done);
+    #20 check("search restarts after clk_lost", edges == 18 && code_pu == 5'd20 && code_pd == 5'd11 && !cal_err);
+
     // Flag a ZQ pin open or shorted
     $display("ZQ open and shorted");
     calibrate(16, 16, 1'b1, 1'b0);
-    check("open ZQ gives code 0 and cal_err", code_pu == 5'd0 && cal_err && edges == 16);
+    check("open ZQ gives code 0 and cal_err", code_pu == 5'd0 && cal_err && edges == 18);
     calibrate(16, 16, 1'b0, 1'b1);
-    check("shorted ZQ gives code 31 and cal_err", code_pu == 5'd31 && cal_err && edges == 16);
+    check("shorted ZQ gives code 31 and cal_err", code_pu == 5'd31 && cal_err && edges == 18);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -117,21 +117,26 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | code_pu[4:0], code_pd[4:0] | output | VDD | final codes |
 
 VDDIO must be within 3.0 to 3.6 V before `rst_n` rises, so `rst_n` must stay
-low until VDDIO has settled. The search logic releases its registers straight
-from `rst_n`, so `rst_n` must be released by a register on `clk`. Either supply may come up first: while VDD is
-below about 1.2 V, `por` holds every level shifter off, so the pad is at high
-impedance and no replica conducts. A
+low until VDDIO has settled. `rst_n` may be released at any time relative to
+`clk`, because the search logic releases its registers through a two-flop
+synchroniser. Either supply may come up first: while VDD is below about 1.2 V,
+`por` holds every level shifter off, so the pad is at high impedance and no
+replica conducts. A
 calibration that runs on a ramping VDDIO freezes a code that is too strong once
 VDDIO settles, and nothing recalibrates it.
 
 ## Calibration
 
-After `rst_n` rises, the logic powers the divider, bias, preamplifier pair A and
+After `rst_n` rises and two clock edges have passed the release through the
+synchroniser, the logic powers the divider, bias, preamplifier pair A and
 replica RPU1, waits three cycles, and searches the RPU1 code bit by bit until ZQ
 sits at the upper tap. It then copies that code to RPU2, searches the RPD code
 until the RPU2-RPD midpoint sits at the lower tap, powers the analog parts down,
-copies both codes to the main legs and raises `done` on the 16th rising clock
-edge. The comparator strobes on the falling clock edge. A replica sub-leg is one
+copies both codes to the main legs and raises `done` on the 18th rising clock
+edge. The comparator strobes on the falling clock edge. If the clock stops
+while the search runs, `clock_monitor` raises `lost` within 1.0 to 2.5 us.
+`lost` resets the search like `rst_n`, which turns the replicas off, and the
+calibration starts again two edges after the clock returns. A replica sub-leg is one
 cell and a main LSB is four, so the main legs are exactly four times the
 replicas' conductance.
 
