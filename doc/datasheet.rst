@@ -661,9 +661,10 @@ These rows are unmet or not built in this release. Each stands in
        slow_cold stay within 1 LSB.
    * - ``divider_current_fast``
      - open
-     - 104.7 uA from VDDIO besides the ZQ current during calibration at fast,
-       against the 80 uA budget line of the divider alone (the figure includes
-       leakage of the shifters and drivers).
+     - the divider alone draws 104.2 uA at fast (VDDIO 3.6 V, low resistors)
+       against its 80 uA budget line (schematic, ``make sweep``). The whole
+       driver draws 104.7 uA from VDDIO besides the ZQ current during
+       calibration there.
    * - ``ci_time``
      - open
      - 55 min 5 s and 24,538 CPU-s against 30 min and 12,000 CPU-s (CI run of
