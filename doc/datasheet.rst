@@ -448,10 +448,10 @@ other block schematic.
      - 0.153
    * - Main pull-up at the rising data edge, 10 pF plus the pad's own
        5.3 pF
-     - 64.62
+     - 63.45
      - 92
-     - 0.702
-     - 0.246
+     - 0.690
+     - 0.242
    * - Main pull-up, DC with the pad 0.15 V above VSSD, the largest an on
        sub-leg can carry
      - 68.40
@@ -556,9 +556,9 @@ Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
 5908340 on 2026-12-24 (``.ci/run`` on a clean clone), with the legs extracted
 and every other block from its schematic, unless marked model. The run ends
 SIGNOFF OPEN with 39 of 40 rows met, and the legs' own sign-off ends SIGNOFF
-PASS. The pad waveform, I-V and sequence curves above come from separate
-``signoff sim`` runs made before the leg-driver hold capacitors were added,
-which added 0.14 ns of delay at slow; the table below is from the later run.
+PASS. The pad waveform, I-V, sequence and current-density figures above come
+from the separate ``signoff sim`` runs of ``make datasheet`` on the same
+circuit, with the release synchroniser and the clock monitor in place.
 
 .. list-table::
    :header-rows: 1
