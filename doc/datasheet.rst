@@ -222,8 +222,9 @@ Power-up
 Either supply may come up first. While VDD is absent or low, the VDD-present
 detector ``por`` holds every level shifter in its off state, so no leg or
 replica conducts and PAD is at high impedance. ``por`` releases the shifters
-when VDD - VSSD rises through a threshold between 1.195 and 1.287 V over the
-four corners (CI run of ``signoff run signoff/zq_driver.toml`` on 2026-12-24),
+when VDD - VSSD rises through a threshold between 1.207 and 1.290 V over the
+four corners (CI run of ``signoff run signoff/zq_driver.toml`` of commit
+e434956),
 and it ignores a 20 ns dip to 1.35 V. You need not sequence the supplies
 against each other. If VDD is lost while the pad is driven, every leg is off
 within 650 ns of VDD falling through 1.0 V (``powerup`` testbench, worst at
@@ -500,8 +501,8 @@ Supply currents and untrimmed spread
 ------------------------------------
 
 The idle and power-up figures below are from ``signoff run
-signoff/zq_driver.toml`` in the CI run of 2026-12-24 (``.ci/run`` on a clean
-clone), with the legs extracted.
+signoff/zq_driver.toml`` in the CI run of commit e434956 (``.ci/run`` on a
+clean clone), with the legs extracted.
 
 .. list-table::
    :header-rows: 1
@@ -512,16 +513,16 @@ clone), with the legs extracted.
      - Result
    * - VDDIO current after calibration, pad static low and high (tt)
      - at most 1 uA
-     - 0.040 uA
+     - 0.025 uA
    * - VDDIO current with VDD absent (``powerup``), worst of four corners
      - at most 1 uA
      - 0.018 uA (slow)
    * - Pad current into 1 kohm to VDDIO/2 before ``done`` (``powerup``)
      - at most 1 uA
-     - 3.05 to 9.07 uA, unmet
+     - 3.05 to 4.16 uA, unmet
    * - Cycles from reset release to ``done``, every corner
      - at most 40
-     - 16
+     - 18
 
 The untrimmed impedance at code 16 shows the spread that the calibration
 removes. It is reported and has no limit.
@@ -553,10 +554,14 @@ Results
 -------
 
 Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
-5908340 on 2026-12-24 (``.ci/run`` on a clean clone), with the legs extracted
-and every other block from its schematic, unless marked model. The run ends
-SIGNOFF OPEN with 39 of 40 rows met, and the legs' own sign-off ends SIGNOFF
-PASS. The pad waveform, I-V, sequence and current-density figures above come
+e434956 (``.ci/run`` on a clean clone), with the legs extracted and every other
+block from its schematic, unless marked model. That run ended SIGNOFF FAIL. It
+met every row except ``powerup_pad`` (open) and the two ``por_ramp`` rows,
+which it refused to judge because that testbench holds VDD at 0 V and the rows
+gave no reason. The reason was added, and a scratch configuration with only
+those rows and their fault then met both rows and caught the fault (``signoff
+run ... --only spec,faults``). The ``por_ramp`` figure below is from that
+run. The legs' own sign-off ends SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above come
 from the separate ``signoff sim`` runs of ``make datasheet`` on the same
 circuit, with the release synchroniser and the clock monitor in place.
 
@@ -587,11 +592,11 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Codes, with 10 mismatch samples at slow and fast
      - 4 to 27
      - 16 and 16
-     - 10 to 22
+     - 11 to 22
    * - Cycles from reset release to done
      - at most 40
-     - 16
-     - 16
+     - 18
+     - 18
    * - Code shift under ripple and bounce
      - at most 1 LSB
      - 0
@@ -603,14 +608,14 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Duty cycle at 50 MHz
      - 45 to 55%
      - 50.57%
-     - 50.86% (slow_cold)
+     - 50.85% (slow_cold)
    * - Extracted against schematic delay (slow)
      - at most 0.4 ns
      - 
      - 0.021 ns
    * - Idle VDDIO current, pad static (tt)
      - at most 1 uA
-     - 0.040 uA
+     - 0.025 uA
      - 
    * - Model codes against the transistors (model)
      - at most 1 LSB
@@ -624,6 +629,23 @@ circuit, with the release synchroniser and the clock monitor in place.
      - at most 1 uA
      - 3.53 uA
      - 4.16 uA (fast), unmet
+   * - Legs off after VDD falls through 1.0 V while driving
+     - at most 1000 ns
+     - 345 ns
+     - 649 ns (slow)
+   * - Lowest ``off`` over VDDIO, VDDIO ramp with VDD absent
+     - at least 0.9
+     - 0.941
+     - 0.931 (fast)
+   * - Missing-clock timeout, clock stopped low and high
+     - 0.5 to 5 us
+     - 1.54 us
+     - 1.02 (fast) to 2.50 us (slow_cold)
+   * - Clock stopped in the pull-down phase, VDDIO current at the end of
+       the stop (tt and slow_cold)
+     - at most 1 uA
+     - 0.031 uA
+     - 0.005 uA (slow_cold)
    * - VDDIO current with VDD absent
      - at most 1 uA
      - 0.006 uA
@@ -667,8 +689,8 @@ These rows are unmet or not built in this release. Each stands in
        calibration there.
    * - ``ci_time``
      - open
-     - 55 min 5 s and 24,538 CPU-s against 30 min and 12,000 CPU-s (CI run of
-       commit 5908340); out of reach with the present run table and simulator
+     - 64 min 24 s and 29,018 CPU-s against 30 min and 12,000 CPU-s (CI run of
+       commit e434956); out of reach with the present run table and simulator
    * - ``vddio_valid``, ``vddio_ramp``
      - not built
      - a VDDIO-valid detector needs a reference that does not follow VDD. Until

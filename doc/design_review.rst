@@ -155,7 +155,7 @@ First review
      - Sizes built. At fast the worst replica sub-leg in calibration carries
        0.437 mA, 0.153 mA/um (``signoff sim tb/datasheet.toml cal_current
        --corner fast``), and the worst main sub-leg at the rising data edge
-       0.702 mA, 0.246 mA/um (``data`` and ``iv`` at fast, ``python3 -m
+       0.690 mA, 0.242 mA/um (``data`` and ``iv`` at fast, ``python3 -m
        zqpad.iv edge``), with a DC bound of 0.261 mA/um at the opposite rail.
        All are from runs with the legs extracted, against the kit's 0.5 mA/um,
        and the datasheet records them under Current density.

@@ -409,3 +409,16 @@ slow_cold (``signoff sim ... powerup``, legs extracted), against 20.5 ns or
 less before and the row's 1000 ns. The row is met. A faster release would need
 a stronger load, which costs the VDDIO current that the five loads saved, and
 no such change was tried.
+
+Power-on ramp rows refused in the CI run
+----------------------------------------
+
+The ``por_ramp`` testbench holds VDD at 0 V, so its deck never uses the
+corner's VDD. In the CI run of commit e434956 signoff refused to judge its two
+rows for that reason, and their planted fault could then catch nothing. The
+single-corner ``signoff sim`` runs used while the testbench was built do not
+make that check. Each row now gives the reason that VDD is absent in this
+testbench. A scratch configuration that holds only the four corners, this
+testbench, its rows and its fault met both rows and caught the fault
+(``signoff run ... --only spec,faults``). The whole CI run was not repeated
+after the change.

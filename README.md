@@ -33,14 +33,21 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-24 at 18:07 (`.ci/run` on a clean clone of commit 5908340), the run that
+2026-12-24 at 23:17 (`.ci/run` on a clean clone of commit e434956), the run that
 `make test` makes. The drawn legs are simulated extracted (capacitance only) and
 every other block from its schematic; signoff's own row lines call such a run
 "schematic". The model rows are model figures with parameters from block
 simulations of the same run. The typical corner is beside the worst of the four
-corners (tt, slow, fast, slow_cold). The run ends SIGNOFF OPEN with 39 of 40
-rows met and 3 of 3 planted faults caught, and `signoff run signoff/legs.toml`
-ends SIGNOFF PASS with both of its faults caught.
+corners (tt, slow, fast, slow_cold). That run ended SIGNOFF FAIL. Every row
+was met except `powerup_pad`, which is pending, and the two rows of the
+`por_ramp` testbench, which signoff refused to judge because that testbench
+holds VDD at 0 V and the rows gave no reason for it. Its planted fault failed
+with them, and 4 of the other 4 faults were caught. The reason was then added.
+The `por_ramp` rows and their fault were rerun alone with `signoff run
+CONFIG --only spec,faults` on a scratch configuration that holds only the four
+corners, that testbench, its rows and its fault (not committed). The rows were
+met and the fault was caught there, and the CI run was not repeated. `signoff run signoff/legs.toml` ended
+SIGNOFF PASS with both of its faults caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -48,22 +55,27 @@ ends SIGNOFF PASS with both of its faults caught.
 | calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.02 ohm | 49.15 ohm (fast) |
 | calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.00 ohm | 50.27 ohm (slow), 49.10 ohm (fast) |
 | untrimmed impedance at code 16 (reported) | none | 50.02 and 50.00 ohm | 40.33 to 61.04 ohm |
-| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 10 to 22 |
-| cycles from reset release to `done` | at most 40 | 16 | 16 |
+| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 22 |
+| cycles from reset release to `done` | at most 40 | 18 | 18 |
 | code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
 | core-to-pad delay, worse edge | at most 4 ns | 2.24 ns | 2.84 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 50.57% | 50.86% (slow_cold) |
+| duty cycle at 50 MHz | 45 to 55% | 50.57% | 50.85% (slow_cold) |
 | extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.021 ns |
-| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.040 uA | |
+| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.025 uA | |
 | model codes against one transistor calibration | at most 1 LSB | 0 | 1 (slow) |
 | drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
 | divider taps over VDDIO (`model_fit`) | 0.5045 and 0.4955, each within 0.001 | 0.50430 and 0.49530 | 0.50427 to 0.50435, 0.49527 to 0.49536 |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | |
-| routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.506 ns, hold 0.092 ns | |
+| routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.501 ns, hold 0.098 ns | |
 | routed violations of the search logic | 0 | 0 | |
-| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | 1.232 and 1.227 V | 1.195 to 1.287 V |
+| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | 1.236 and 1.219 V | 1.180 to 1.290 V |
 | VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
-| pad current before `done` (`powerup`) | at most 1 uA | 3.53 uA | 3.06 to 4.16 uA, unmet |
+| pad current before `done` (`powerup`) | at most 1 uA | 3.53 uA | 3.05 to 4.16 uA, unmet |
+| legs off after VDD falls through 1.0 V while driving (`powerup`) | at most 1000 ns | 345 ns | 649 ns (slow) |
+| lowest `off` over VDDIO on a VDDIO ramp with VDD absent (`por_ramp`, run alone) | at least 0.9 | 0.941 | 0.931 (fast) |
+| missing-clock timeout, clock stopped low and high (`clock_monitor`) | 0.5 to 5 us | 1.54 us | 1.02 us (fast) to 2.50 us (slow_cold) |
+| clock stopped in the pull-down phase: VDDIO current off after, and at the end of the stop (`clock_stop`, tt and slow_cold) | at most 5 us; at most 1 uA | 1.60 us; 0.031 uA | 2.55 us; 0.005 uA (slow_cold) |
+| after the clock returns: cycles to `done`, codes, `cal_err` | at most 40; 4 to 27; 0 | 18; 16 and 16; 0 | 18; 17 and 17; 0 (slow_cold) |
 | comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 5.00 mV (slow) |
 | comparator recovery errors | 0 | 0 | 0 |
 | replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5% (slow), 0.123% in 10 samples |
@@ -149,7 +161,8 @@ Measured with `/usr/bin/time` on an 8-core machine; both depend on the machine.
 | Run | Wall time | CPU time | Memory |
 |---|---|---|---|
 | one calibration at tt with the extracted legs (`signoff sim ... cal --corner tt --samples 0`), alone | 334 s | 333 s | 0.9 GB |
-| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 5908340 with an empty HOME) | 55 min 5 s | 24,538 s | 0.9 GB |
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit e434956 with an empty HOME), with the `por_ramp`, `clock_monitor` and `clock_stop` testbenches and two more faults | 64 min 24 s | 29,018 s | 0.9 GB |
+| CI of commit 5908340, before those | 55 min 5 s | 24,538 s | 0.9 GB |
 | the previous CI run, before the charge tolerance and before the model, logic and flow benches were added | 66 min 3 s | 29,986 s | 0.9 GB |
 | `signoff run signoff/legs.toml`, within CI, beside `signoff/zq_driver.toml` | about 18 min, 12 min of it the two faults | | |
 
