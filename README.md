@@ -42,7 +42,7 @@ corners (tt, slow, fast, slow_cold). That run ended SIGNOFF FAIL. Every row
 was met except `powerup_pad`, which is pending, and the two rows of the
 `por_ramp` testbench, which signoff refused to judge because that testbench
 holds VDD at 0 V and the rows gave no reason for it. Its planted fault failed
-with them, and 4 of the other 4 faults were caught. The reason was then added.
+with them, and the other 4 faults were all caught. The reason was then added.
 The `por_ramp` rows and their fault were rerun alone with `signoff run
 CONFIG --only spec,faults` on a scratch configuration that holds only the four
 corners, that testbench, its rows and its fault (not committed). The rows were
