@@ -422,3 +422,15 @@ testbench. A scratch configuration that holds only the four corners, this
 testbench, its rows and its fault met both rows and caught the fault
 (``signoff run ... --only spec,faults``). The whole CI run was not repeated
 after the change.
+
+Stopped-clock current read from integration ringing
+---------------------------------------------------
+
+The first ``clock_stop`` measurement averaged the magnitude of the VDDIO
+current. Once the replicas were off, ngspice's trapezoidal rule rang the supply
+current by about 25 uA with its sign flipping at every time step, so the
+figure read 25 uA at tt and the timeout seemed never to turn the current off.
+A run that split VDDIO by block showed the ringing on the level shifters'
+supply, with a mean near zero. ``zqpad/clock.py`` now averages the current with
+its sign over 50 ns windows and over the last 1 us of the stop. The stopped
+current then reads 0.031 uA at tt.
