@@ -1,6 +1,6 @@
 * ZQ-calibrated output driver
 
-.subckt zq_driver VDDIO VDD VSSA VSSD PAD ZQ din oe clk rst_n done cal_err
+.subckt zq_driver VDDIO VDD VSSA VSSD PAD ZQ din oe slew clk rst_n done cal_err
 + code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0
 
 * Search logic in Icarus
@@ -94,6 +94,7 @@ xls_en_rpu2 en_rpu2 en_rpu2_h en_rpu2_hb off VDD VDDIO VSSD ls_static
 xls_en_rpd en_rpd en_rpd_h en_rpd_hb off VDD VDDIO VSSD ls_static
 xls_en_div en_div en_div_h en_div_hb off VDD VDDIO VSSD ls_static
 xls_drive drive drive_h drive_hb off VDD VDDIO VSSD ls_static
+xls_slew slew slew_h slew_hb off VDD VDDIO VSSD ls_static
 
 * Data path
 xls_data din data datab off VDD VDDIO VSSD ls_data

@@ -3,7 +3,7 @@
 .include ../ip/legs.spice
 .include ../ip/zq_driver.spice
 
-.param ripple=0 bounce=0 zq_ohm=200 square_start=0
+.param ripple=0 bounce=0 zq_ohm=200 square_start=0 slew_rise=1
 
 * Ripple squares
 * square_fall steps up at every falling clock edge (150 ns, then every 100 ns), so the
@@ -23,6 +23,10 @@ bvssd vssd 0 v={bounce}*(v(square_rise)*v(gate_rise) + v(square_fall)*v(gate_fal
 vclk clk_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
 
+* Slew select through 50 ohm, low unless the deck sets slew_rise within the run
+vslew slew_source 0 pwl(0 0 {slew_rise} 0 {slew_rise+0.5n} {vdd})
+rslew slew_source slew 50
+
 * Reset through 50 ohm
 rrst rst_source rst_n 50
 
@@ -31,5 +35,5 @@ rzq zq 0 {zq_ohm}
 czq zq 0 2p
 
 * Driver
-xdut vddio vdd 0 vssd pad zq din oe clk rst_n done cal_err
+xdut vddio vdd 0 vssd pad zq din oe slew clk rst_n done cal_err
 + code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 zq_driver
