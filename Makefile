@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
-CROSSING_BENCHES := predriver_path untrimmed comparator por por_ramp clock_monitor cal
+CROSSING_BENCHES := predriver_path slew untrimmed comparator por por_ramp clock_monitor cal
 
 .PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms sweep datasheet antenna clean
 
@@ -34,7 +34,7 @@ antenna: layout
 
 # Calibrate once at tt
 sim: all
-	signoff sim signoff/zq_driver.toml cal --corner tt
+	signoff sim signoff/zq_driver.toml cal --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

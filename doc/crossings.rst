@@ -13,8 +13,8 @@ command:
     make crossings
 
 It calls ``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``
-for the testbenches ``predriver_path``, ``untrimmed``, ``comparator``, ``por``,
-``por_ramp``, ``clock_monitor`` and ``cal`` and writes each log under
+for the testbenches ``predriver_path``, ``slew``, ``untrimmed``, ``comparator``,
+``por``, ``por_ramp``, ``clock_monitor`` and ``cal`` and writes each log under
 ``build/crossings/``.
 
 .. list-table::
@@ -149,3 +149,50 @@ five loads in series the VDDIO current of ``por`` at ``ff_hot_1v62`` is
 0.080 uA, inside its 0.1 uA budget (it was 0.133 uA with three). In the last
 ``make crossings`` run the whole calibration met its rows at every crossing,
 which covers the crossing run of the review's finding 3.
+
+Slow mode at the pre-driver crossings
+-------------------------------------
+
+The ``slew`` block testbench (``tb/blocks/slew.sp``) drives the shifters, the
+break-before-make, both delay blocks and the six leg drivers into the extracted
+legs and 10 pF at code 16, with a 50 MHz pattern in fast mode, ``oe`` low while
+``slew`` rises, then the same pattern in slow mode. It ran at the two crossings
+that stress the pre-driver with ``signoff sim tb/crossings.toml slew --corner
+CORNER --samples 0`` on the design of this release. Edges are 20-80%, delays
+run from ``din`` at the shifter input to the pad at VDDIO/2, and the gap is the
+``overlap`` figure of the base-leg gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_cold_3v0``
+     - ``ff_hot_1v62``
+   * - fast mode: edge, rise and fall (ns)
+     - 1.20 and 1.21
+     - 0.94 and 0.98
+   * - slow mode: edge, rise and fall (ns)
+     - 3.03 and 3.04
+     - 2.47 and 2.48
+   * - edge ratio, rise and fall
+     - 2.52 and 2.51
+     - 2.61 and 2.53
+   * - fast mode: delay, rise and fall (ns)
+     - 2.49 and 2.71
+     - 2.11 and 2.34
+   * - slow mode: delay, rise and fall (ns)
+     - 4.11 and 4.01
+     - 3.34 and 3.31
+   * - smallest gate gap, fast and slow mode (ns)
+     - 0.350 and 0.286
+     - 0.209 and 0.177
+   * - slow mode: pad high and low at the end of each half-period (V)
+     - 2.954 and 0.025
+     - 3.597 and 0.003
+
+Both crossings meet the slow-mode rows of the four sign-off corners (ratio at
+least 2.0, edge at most 4.0 ns, delay at most 5.0 ns, gap at least 0.1 ns).
+Code 16 is two codes stronger than the calibrated code at ``ff_hot_1v62`` (14)
+and two weaker than at ``ss_cold_3v0`` (18), so the edges of the first are a
+little faster, and those of the second a little slower, than a calibrated
+part's.

@@ -62,8 +62,9 @@ The signal flow is shown below.
 
 ::
 
-    din, oe ──► ls_data ─► bbm ─► leg_driver ─┬─► main pull-up (VDDIO) ──┐
-                                              └─► main pull-down (VSSD) ─┴─► PAD
+    din, oe ──► ls_data ─► bbm ─┬─► slew_base ─► base leg_driver ──┬─► main pull-up (VDDIO) ──┐
+                                └─► slew_delay ─► 5 leg_driver ───┴─► main pull-down (VSSD) ─┴─► PAD
+    slew ─► ls_static ─► slew_base, slew_delay
     clk, rst_n ─► zq_search ─► codes ─► ls_static ─► replica drivers
                       ▲                                    │
                       └── latch ◄── preamp A: ZQ / upper tap ◄── RPU1 ─ ZQ ─ 200 ohm ─ VSSA
@@ -108,6 +109,11 @@ Ports
      - input
      - VDD
      - Data and output enable from the core
+   * - ``slew``
+     - input
+     - VDD
+     - Edge rate, static: low for fast edges, high for slow edges. Change it
+       only while ``oe`` is low.
    * - ``clk``
      - input
      - VDD
@@ -193,6 +199,20 @@ The pad follows ``din`` while ``oe`` is high and ``done`` is high. Inside the
 macro ``oe`` is gated with ``done``, so the pad stays at high impedance during
 calibration even if ``oe`` is already high. The data path is specified at
 50 MHz into 10 pF.
+
+Slew-rate control
+~~~~~~~~~~~~~~~~~
+
+With ``slew`` high the pad's 20-80% edges into 10 pF are at least twice as long
+as with ``slew`` low, at most 4.0 ns, and the core-to-pad delay is at most
+5.0 ns. Use the slow mode where the flash runs below 50 MHz and crosstalk or EMI
+matters more than delay. The base leg turns on at the edge and the five binary
+legs after one RC delay, so the conductance rises in a step. At fast and code
+16 the binary gates cross VDDIO/2 3.0 to 3.6 ns after the base gate. Every leg
+turns off at full speed in both modes, and the calibrated impedance is the
+same in both, because every leg gate still reaches its rail. Change ``slew``
+only while ``oe`` is low. A change with the pad driven is not covered by any
+testbench. While VDD is absent ``por`` forces the fast mode.
 
 Recalibration
 ~~~~~~~~~~~~~
@@ -345,10 +365,11 @@ Pad at 50 MHz
 .. figure:: pad.png
    :width: 100%
 
-   Pad voltage at 50 MHz into 10 pF after calibration, at tt, slow and fast
-   (extracted legs, other blocks schematic). Runs:
-   ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
-   build/datasheet/data_C`` for C = tt, slow, fast.
+   Pad voltage at 50 MHz into 10 pF after calibration, in fast mode at tt, slow
+   and fast, and in both modes at tt (extracted legs, other blocks schematic).
+   Runs: ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
+   build/datasheet/data_C`` for C = tt, slow, fast, drawn by
+   ``scripts/plot_pad.py``.
 
 .. list-table::
    :header-rows: 1
@@ -357,18 +378,43 @@ Pad at 50 MHz
      - Delay, worse edge (ns)
      - Duty cycle (%)
      - Swing (% of VDDIO)
-   * - tt
-     - 2.132
-     - 50.84
+     - 20-80% edge, slower sense (ns)
+   * - tt, fast mode
+     - 2.449
+     - 51.02
+     - 99.998
+     - 1.108
+   * - tt, slow mode
+     - 3.697
+     - 49.44
+     - 99.94
+     - 2.784
+   * - slow, fast mode
+     - 3.119
+     - 51.37
+     - 99.992
+     - 1.155
+   * - slow, slow mode
+     - 4.768
+     - 50.11
+     - 99.319
+     - 3.556
+   * - fast, fast mode
+     - 1.974
+     - 50.87
      - 99.999
-   * - slow
-     - 2.698
-     - 51.16
-     - 99.996
-   * - fast
-     - 1.729
-     - 50.72
-     - 99.999
+     - 1.041
+   * - fast, slow mode
+     - 2.854
+     - 49.20
+     - 99.993
+     - 2.166
+
+The same runs give a slow-mode edge ratio of 2.512 at tt, 3.080 at slow and
+2.055 at fast, and a base-gate gap (``overlap``) of 0.223, 0.349 and 0.140 ns.
+The three-high gate stacks that the slow mode needs add about 0.2 to 0.3 ns to
+the fast-mode delay against the previous release (2.24 ns at tt, 2.84 ns at
+slow).
 
 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
@@ -393,7 +439,8 @@ Model figures
 The Python model of the calibration runs the long mismatch histograms and the
 temperature drift. Its parameters come from block simulations at the same
 corner, and its codes are compared with one transistor calibration at every
-corner (row ``model_codes``).
+corner (row ``model_codes``), as are its comparator inputs at each of the ten
+strobes (row ``model_margin``, at most 2 mV).
 
 .. figure:: model_codes.png
    :width: 100%
@@ -669,18 +716,26 @@ These rows are unmet or not built in this release. Each stands in
      - Status
      - Best figure or reason
    * - ``powerup_pad``
+     - open, out of reach
+     - 1.27 to 1.73 uA against 1 uA over the four corners (extracted legs,
+       ``signoff sim ... powerup`` with the midpoint strap shielded). The peak
+       is the pad capacitance following the testbench's VDDIO/2 load while
+       VDDIO is removed, which no leg conducts. Four attempts are recorded
+       with the row.
+   * - ``powerup_conduction``
      - open
-     - 3.06 to 4.16 uA against 1 uA over the four corners (extracted legs,
-       ``signoff sim ... powerup`` with the leg-driver hold capacitors). The
-       peak is at the replica switch-over during calibration, and the pad
-       capacitance following the testbench's VDDIO/2 load draws 1.27 to
-       1.73 uA while VDDIO is removed.
+     - 1.073 uA against 1 uA at slow_cold (0.816 uA at tt, 0.692 at slow, 0.982
+       at fast; extracted legs, ``signoff sim ... powerup``, before the slow
+       mode). The worst 100 ns window is on the first VDDIO ramp near 1.05 V,
+       where the main pull-up gates catch up the last 0.43 V to VDDIO. No
+       change was tried.
    * - ``model_sweep``
      - open
-     - the model moves the pull-down code by 2 LSB at tt under a 100 mV VDD
-       step at every strobe when both taps sit 0.5 LSB low, and at 4.25e-4 of
-       the independent tap positions (``make sweep``, model). Slow, fast and
-       slow_cold stay within 1 LSB.
+     - with the supply terms read by bisection, a 100 mV VDD step at every
+       strobe moves the pull-down code by 2 LSB at 2.00e-4 of the independent
+       tap positions at tt and 2.75e-4 at slow, against 1e-5 (``make sweep``,
+       model). Fast and slow_cold stay within 1 LSB, and the common tap sweep
+       within 1 LSB at every corner.
    * - ``divider_current_fast``
      - open
      - the divider alone draws 104.2 uA at fast (VDDIO 3.6 V, low resistors)
@@ -689,8 +744,14 @@ These rows are unmet or not built in this release. Each stands in
        calibration there.
    * - ``ci_time``
      - open
-     - 64 min 24 s and 29,018 CPU-s against 30 min and 12,000 CPU-s (CI run of
-       commit e434956); out of reach with the present run table and simulator
+     - aims of 30 min and 12,000 CPU-s. The CI run of commit e434956 took
+       64 min 24 s and 29,018 CPU-s, and a clean clone of commit e203359 took
+       27 min 10 s and 11,781 CPU-s on another 8-core machine of the same
+       kind. Run times differ by about 2.4 times between such machines.
+   * - ``idle_recalibration``
+     - not built
+     - the ``recal`` request, ``busy`` output and abort rules of the search
+       logic, with their testbench and rows, are the next part to be built.
    * - ``vddio_valid``, ``vddio_ramp``
      - not built
      - a VDDIO-valid detector needs a reference that does not follow VDD. Until

@@ -301,5 +301,63 @@ The replica rows and the midpoint clamp lie under one isolation region, and
 the planted fault that moves RPD out of it is caught by LVS of ``legs``.
 ``replica_ratio`` is met at every corner (at most 2.9e-5%) and in 10 samples at
 tt (at most 0.123%), extracted, and the hand estimate of the wiring in
-doc/layout.rst gives 0.223 ohm on the worst pad path and 0.083 ohm on each
+doc/layout.rst gives 0.223 ohm on the worst pad path and 0.147 ohm on each
 midpoint half.
+
+Third review of the plan for the later modes
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 3.1
+     - A slow mode made by weakening each leg's turn-on device spends most of
+       its added time in the gate's dead travel up to threshold, so the slow
+       mode's delay passes the 10 ns half-period at slow before the edge
+       doubles at fast.
+     - high
+     - Step the conductance: the base leg at the edge with its turn-on slowed
+       a little, the binary legs after one VDDIO-domain delay of about 2 ns,
+       every turn-off at full speed. A block testbench before the rows.
+     - ``tb/blocks/slew.sp`` at fast, slow and the two pre-driver crossings
+       (doc/crossings.rst). The ``data`` testbench adds a slow-mode burst, and
+       the rows ``slow_edge_ratio``, ``slow_edge``, ``slow_delay``,
+       ``slow_duty``, ``slow_swing`` and ``overlap`` judge it at every corner.
+       All were met at the four corners (``signoff sim ... data``, legs
+       extracted), most thinly ``slow_edge_ratio`` 2.055 at fast and
+       ``slow_delay`` 4.77 ns at slow; the CI run gives the figures of record.
+   * - note
+     - ``powerup_pad`` counts the pad net's own capacitance following the
+       load and a step coupled at the replica switch-over, which no leg
+       conducts.
+     - medium
+     - Keep the row with its best figure, and add ``powerup_conduction``: the
+       pad current less the pad net's C dV/dt over 100 ns windows, with C
+       from an AC run with the legs off. Find where the step couples in.
+     - ``powerup`` prints ``conduction_ua``, ``pad_cap_pf`` and
+       ``switch_step_mv``. The step came from the midpoint strap under the pad
+       collector (17.9 fF), now shielded (0.7 fF, step 0.09 to 0.13 mV),
+       and ``signoff/legs.toml`` still passes. ``powerup_conduction`` read 0.69
+       to 0.98 uA at tt, slow and fast and 1.073 uA at slow_cold, so it is
+       open on the pending list, with the analysis of its worst window.
+   * - note
+     - The model's mismatch histograms disagreed with the transistor samples
+       at fast and slow, and its fit read ``a_a`` and ``a_b`` to one 8 mV/V
+       ramp step and the comparator offsets to 0.5 mV.
+     - medium
+     - Read the thresholds to 0.1 mV and the supply terms to 0.1 mV/V, read
+       the offsets finer, add ``model_margin_mv``, mend the term behind the
+       spread, rerun the histograms and the sweep.
+     - Thresholds by bisection to 2 uV, supply terms to about 0.04 mV/V
+       (about 0.3 mV/V at slow_cold), comparator offsets by bisection. The
+       replica conductance now follows the voltage across it, and
+       ``model_margin`` is met at 0.02 to 0.35 mV at every corner. The
+       histograms also run the threshold shift of the ``cal`` square, which
+       makes 16 of 16 transistor samples at 11 a 3.3% outcome at fast
+       (doc/model.rst). ``model_sweep`` stays open.

@@ -434,3 +434,73 @@ A run that split VDDIO by block showed the ringing on the level shifters'
 supply, with a mean near zero. ``zqpad/clock.py`` now averages the current with
 its sign over 50 ns windows and over the last 1 us of the stop. The stopped
 current then reads 0.031 uA at tt.
+
+Midpoint strap coupled onto the pad
+-----------------------------------
+
+The replica midpoint strap crossed the middle channel on met4, right under the
+met5 pad collector, which put 17.9 fF between ``mid`` and ``pad`` in the
+extraction. When RPU2 and RPD switched on during the power-up calibration, the
+pad stepped by 3.1 to 4.2 mV, which ``pad_leak_ua`` read as 3 to 4 uA into its
+1 kohm load. A single 17.9 fF capacitor driven by the simulated ``mid``
+waveform predicts the step to within 1.2% at all four corners. The strap now
+crosses on met3 alone under a VSSA strip of met4, which leaves 0.7 fF and a
+step of 0.09 to 0.13 mV (legs extracted, ``signoff sim ... powerup`` at each
+corner), and ``signoff run signoff/legs.toml`` still passes.
+
+AC analysis beside the calibration
+----------------------------------
+
+An AC analysis of the pad in the same ngspice process as the power-up
+transient left the Icarus search logic dead in whichever analysis came second,
+because a VVP simulation runs only once in a process, and ``signoff`` voids a
+run on the warnings that follow. The AC analysis is now a branch of the same
+deck (``-D pad_ac``), which the post-processing runs in a second ngspice
+process after the transient.
+
+Model held the replica conductance at VDDIO/2
+---------------------------------------------
+
+The first model used each sub-leg's conductance at VDDIO/2 for every trial
+code, and missed the transistors' comparator input by up to 7.3 mV at trials
+200 mV off the tap (``model_margin_mv`` 7.32 mV at tt and 5.14 mV at fast).
+The switch and the poly resistor lose 1 to 3.6% of conductance per volt across
+them. The model now fits a linear and a square term for each half from DC runs
+at VDDIO/2 and 0.3 V either side, and solves ZQ and the midpoint as fixed
+points, which brought the margin to 0.35 mV or less at every corner.
+
+Mismatch histograms compared quiet with rippled samples
+-------------------------------------------------------
+
+The model's 10,000 samples at fast split evenly between codes 10 and 11, while
+every transistor sample of ``cal`` gave 11. The histograms were quiet, and the
+``cal`` samples run under the 50 MHz square, which raises both taps by 1.4 to
+2.2 mV at the strobe. The supply term of the first fit, one 10 ns VDD step,
+caught a fifth of that shift. The histograms now also run the same draws with
+the threshold shift read under the square, and the comparator sigma comes from
+the bisection samples of each corner.
+
+Base gates overlapped at the fast corner
+----------------------------------------
+
+With the three-high gate stacks of the slow mode, ``gn_base`` left its off rail
+0.07 ns after ``gp_base`` came within 0.8 V of VDDIO, in fast mode at the fast
+corner, because ``XNPM`` and ``XPNM`` (1.5 and 2 um per LSB) were too weak
+against the power-up hold capacitors on ``pm`` and ``nm``. They are now 3 and
+4 um per LSB, which gives an ``overlap`` of 0.14 to 0.35 ns over the four
+corners.
+
+A weak turn-on device added delay rather than edge
+--------------------------------------------------
+
+The first slow mode slowed the base leg with one weak device in its driver. A
+sub-leg is 78% ballast resistor, so the base leg conducts only once its gate
+has about 2 V of overdrive, and a uniformly weak drive cost about 0.5 ns of
+delay at slow for each 0.1 ns of edge at fast. At code 11 the edge ratio at
+fast was 1.98 and 1.83. ``slew_base`` now moves the base gate through its dead
+travel at full speed with two clamps and then drives it through five small
+branches weighted by the calibrated code, so the drive grows at the corners
+where the transistors are weak. The variants were run outside the repository
+in plain ngspice on the deck that ``signoff sim`` writes for the block
+testbench with the extracted legs, at fast with code 11 and at slow with
+code 22.

@@ -80,8 +80,12 @@ exactly four times the replica of bit k, straps included.
      - main
 
 The row pitch is 65.5 um. RPU2 and RPD share position 3, so the midpoint strap
-runs straight across the middle channel. The midpoint clamp (nfet_g5v0d10v5
-w=1 l=0.5 in its own p-tap ring) sits in that channel above the strap.
+runs straight across the middle channel. It crosses on met3 alone, under a
+VSSA strip of met4 that shields it from the met5 pad collector. On met4 right
+under the collector the strap coupled 17.9 fF onto the pad and stepped it by 3
+to 4 mV when the replicas switched on, while the shield leaves 0.7 fF. The
+midpoint clamp (nfet_g5v0d10v5 w=1 l=0.5 in its own p-tap ring) sits in that
+channel above the strap.
 
 Every row feeds its pad strap from the end that faces the middle channel, and
 its source rail from the outer end. Replica rows are fed exactly like the main
@@ -100,7 +104,7 @@ routes outside the rows differ. The metals are used as follows.
    * - met3
      - rails and gate buses along the rows, row extensions into the channels
    * - met4
-     - gate trunks over the centre of each side, ground strips in the side channels, midpoint strap
+     - gate trunks over the centre of each side, ground strips in the side channels, VSSA shield over the midpoint strap
    * - met5
      - three collectors, 30 um wide: pad (middle channel), VDDIO (left), VSSD (right)
 
@@ -241,8 +245,8 @@ Every path is within 0.25 ohm. The replica routes are short.
      - 2/2.65 = 0.75 sq of met3
      - 35 mohm
    * - midpoint, each half (RPU2 or RPD strap end to the ``mid`` label)
-     - 1/2.65 = 0.38 sq of met3, then 18/6.55 = 2.75 sq of met3 and met4 in parallel
-     - 18 + 65 = 83 mohm
+     - 1/2.65 = 0.38 sq of met3, then 18/6.55 = 2.75 sq of met3
+     - 18 + 129 = 147 mohm
    * - VSSA of RPD, source rail end to the VSSA strip
      - 2/5 = 0.40 sq of met3, 120 via3 cuts
      - 19 + 28 = 47 mohm

@@ -17,6 +17,13 @@ one replica sub-leg at VDDIO/2. A main leg of the same code has
 pull-up and pull-down sub-legs have their own ``g`` (``g_sub`` and
 ``g_sub_pd``).
 
+A sub-leg's conductance falls with the voltage ``V`` across it, because the
+switch and the poly resistor are not linear. In the decisions it is
+``g (1 + b1 (V - VDDIO/2) + b2 (V - VDDIO/2)^2)``, with ``b1`` and ``b2`` fitted
+for each half, and ZQ and the midpoint are solved as fixed points of their
+dividers. With a constant ``g`` the model put the comparator input up to 7.3 mV
+away from the transistors' at trials 200 mV off the tap.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 80
@@ -53,12 +60,14 @@ simulations, each in a subfolder of ``$SIGNOFF_DIR``.
    * - Parameter
      - Simulation
      - Figure printed
-   * - ``g_sub``, ``g_sub_pd``, ``e_ratio``
+   * - ``g_sub``, ``g_sub_pd``, ``e_ratio``, ``b1``, ``b2``
      - DC operating points of the extracted ``legs`` with the pad and replica
        nodes at VDDIO/2, all sub-legs on, at -40, 27 and 85 C in one ngspice
-       process (``legs/``)
+       process, and two more at the corner with VDDIO/2 - 0.3 V and
+       VDDIO/2 + 0.3 V across the replica rows (``legs/``)
      - ``g_sub_pu_us``, ``g_sub_pd_us``, per temperature, ``e_ratio_pu_pct``,
-       ``e_ratio_pd_pct``
+       ``e_ratio_pd_pct``, ``g_sub_pu_bias_pct_per_v`` and ``_per_v2`` and the
+       same for ``pd``
    * - switch share
      - the same run, one extracted ``leg_p`` and ``leg_n`` beside the array
      - ``switch_share_pu_pct``, ``switch_share_pd_pct``
@@ -68,20 +77,33 @@ simulations, each in a subfolder of ``$SIGNOFF_DIR``.
    * - ``v_os_a``, ``v_os_b``, ``a_a``, ``a_b``
      - one transient of divider, bias, preamplifier and latch, with the replica
        nodes driven through their Thevenin resistance at the model's codes.
-       Each pair sees a 20-strobe ramp of 16 mV across its tap, once with quiet
-       supplies and once with VDD stepping down 100 mV at every strobe
+       Each pair's threshold is found by a 14-strobe bisection over 16 mV
+       about its tap, which brackets it to 2 uV, once with quiet supplies and
+       once with VDD stepping down 100 mV for 10 ns at every strobe
        (``thresholds/``)
      - ``v_os_a_mv``, ``v_os_b_mv``, ``a_a_mv_per_v``, ``a_b_mv_per_v``
+   * - threshold under the ``cal`` square
+     - the same bisection under the 50 MHz square of the ``cal`` testbench
+       (VDD 100 mV low and VSSD 50 mV high, falling at every strobe), read
+       against the quiet taps
+     - ``ripple_shift_a_mv``, ``ripple_shift_b_mv``, ``ripple_tap_hi_mv``,
+       ``ripple_tap_lo_mv``
    * - ``v_n``
      - ``.noise`` of the preamplifier with the real taps, the latch held in
        reset and the replica source resistance (``noise/``)
      - ``v_n_a_uv``, ``v_n_b_uv``, with the simulated part and the switch
        estimate printed beside each
 
-The threshold is read to one ramp step (0.8 mV), so ``a_a`` and ``a_b`` are
-resolved to 8 mV/V. The ``model`` bench also runs one quiet calibration of the
-whole driver on ``tb/harness.spice`` (``cal/``) and prints the model's codes,
-the transistors' codes, ``code_error_lsb`` and ``drift_pct``. The model with
+The bisection resolves ``a_a`` and ``a_b`` to about 0.04 mV/V. At slow_cold
+repeated runs with other time steps move the threshold by up to 0.05 mV, so
+there the two terms are known to about 0.3 mV/V only. The ``model`` bench also
+runs one quiet calibration of the whole driver on ``tb/harness.spice``
+(``cal/``) and prints the model's codes, the transistors' codes,
+``code_error_lsb`` and ``drift_pct``. It reads the comparator input (ZQ less the
+upper tap, or the midpoint less the lower tap) from that run just before each
+of the ten strobes and prints the largest difference from the model's input at
+the same trial code as ``model_margin_mv`` (row ``model_margin``, at most
+2 mV). The model with
 its systematic offsets alone is compared with that run, because a nominal
 transistor run has no random offset. The model is never tuned on the
 transistor result.
@@ -113,24 +135,28 @@ The histograms (``python3 -m model.histograms``) take these statistics:
        of the gate area, times 3 for the kit's binning terms, over an overdrive
        of VDDIO less 0.9 V (an estimate)
    * - comparator offset
-     - 3.24 mV for pair A and 2.85 mV for pair B (1 sigma), from the 20 mismatch
-       samples at slow in the CI sign-off run of ``signoff/zq_driver.toml``
-       (schematic), used at every corner
+     - 1 sigma of the 20 mismatch samples of the ``comparator`` testbench
+       (schematic, bisection to 2 uV): 1.82 mV for pair A and 1.48 mV for pair
+       B at fast, 2.16 and 1.86 mV at slow, which tt and slow_cold also take
    * - noise
      - one draw of ``v_n`` at every decision
 
 Every nominal parameter of the histograms comes from a ``model_fit`` run that
-the script starts at each corner under ``build/histograms/``.
+the script starts at each corner under ``build/histograms/``. The same draws are
+run twice, quiet and with both thresholds moved by ``ripple_shift_a_mv`` and
+``ripple_shift_b_mv``, because the transistor samples of ``cal`` run under the
+square and the quiet model does not.
 
 Results
 -------
 
-Each column is one run of ``signoff sim build/wip/model.toml model --corner
-CORNER``, a copy of ``signoff/zq_driver.toml`` with the two model benches added.
-Taps and comparator figures come from the schematic blocks, sub-leg figures
-from the extracted legs, codes of the transistors from one quiet calibration of
-the whole driver with the extracted legs, and the remaining rows from the
-model.
+Each column is one run of ``signoff sim signoff/zq_driver.toml model_fit model
+--corner CORNER --samples 0`` with the model and benches of this release, made
+before the midpoint strap of the legs was shielded and the slow mode added. Taps and comparator
+figures come from the schematic blocks, sub-leg figures from the extracted
+legs, codes and comparator inputs of the transistors from one quiet
+calibration of the whole driver with the extracted legs, and the remaining rows
+from the model. The CI run gives the figures of record.
 
 .. list-table::
    :header-rows: 1
@@ -161,16 +187,26 @@ model.
      - 146.3
      - 221.4
      - 173.7
-   * - ``e_ratio``, larger half (%)
-     - 0.0002
-     - 0.0001
-     - 0.0003
-     - 0.0002
+   * - ``b1``, pull-up and pull-down (%/V)
+     - -1.75, -2.52
+     - -2.33, -3.59
+     - -1.32, -1.87
+     - -1.00, -1.36
    * - ``v_os_a``, ``v_os_b`` (mV)
-     - -0.025, -0.024
-     - -0.010, -0.011
-     - -0.033, -0.030
-     - -0.016, -0.018
+     - 0.094, 0.119
+     - 0.143, 0.162
+     - 0.124, 0.146
+     - 0.002, 0.059
+   * - ``a_a``, ``a_b`` (mV/V)
+     - -4.01, -4.05
+     - -5.86, -5.89
+     - -1.56, -1.59
+     - -2.05, -1.65
+   * - threshold shift under the ``cal`` square, A and B (mV)
+     - 2.71, 2.72
+     - 3.27, 3.27
+     - 1.85, 1.86
+     - 2.71, 2.66
    * - ``v_n`` pair A, pair B (uV)
      - 209, 212
      - 272, 274
@@ -178,7 +214,7 @@ model.
      - 170, 172
    * - model codes
      - 16, 16
-     - 22, 23
+     - 22, 22
      - 11, 11
      - 17, 17
    * - transistor codes
@@ -188,9 +224,14 @@ model.
      - 17, 17
    * - ``code_error_lsb``
      - 0
-     - 1
      - 0
      - 0
+     - 0
+   * - ``model_margin_mv``
+     - 0.087
+     - 0.346
+     - 0.021
+     - 0.245
    * - codes frozen at 27 C
      - 16, 16
      - 20, 20
@@ -202,12 +243,10 @@ model.
      - 7.36
      - 6.91
 
-At slow the model keeps the last pull-down bit (code 23) with the midpoint
-0.03 mV above its threshold, and the transistors drop it (code 22). That margin
-is far below the 0.8 mV step of the threshold ramp and the 0.27 mV of noise, so
-the two agree to within the resolution of the fit. The supply terms ``a_a`` and
-``a_b`` read -8.0 mV/V at tt and slow (one ramp step) and below 0.02 mV/V at
-fast and slow_cold (no step).
+At fast the last pull-up decision sees +0.119 mV in the transistors and in the
+model, against a threshold of 0.124 mV, so the quiet calibration sits 5 uV from
+the boundary between codes 10 and 11. At slow the last pull-down decision sees
+-0.588 mV against the model's -0.633 mV.
 
 .. figure:: model_drift.png
    :width: 100%
@@ -217,40 +256,50 @@ fast and slow_cold (no step).
    ``python3 scripts/plot_model.py`` from the logs of the four ``model`` runs in
    the table above.
 
-The histograms below come from ``python3 -m model.histograms --config
-build/wip/model.toml`` (seed 20261224, 10,000 samples a corner). Every sample
-at every corner lies inside both the 15% window (42.5 to 57.5 ohm) and the 7%
-window (46.5 to 53.5 ohm).
+The histograms below come from ``make histograms`` (``python3 -m
+model.histograms``, seed 20261224, 10,000 samples a corner), run with the same
+design as the table above. It took 7 min 37 s of CPU on an 8-core AMD EPYC
+machine. Every sample at every corner lies inside both the 15% window (42.5 to
+57.5 ohm) and the 7% window (46.5 to 53.5 ohm).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 14 24 24 19 19
 
    * - Corner
-     - codes (pu, pd)
+     - codes (pu, pd), quiet
+     - codes under the ``cal`` square
      - pull-up (ohm)
      - pull-down (ohm)
-     - yield, 15% and 7%
    * - tt
+     - 16, 16
      - 16, 16
      - 49.97 to 50.08
      - 49.94 to 50.05
-     - 100%, 100%
    * - slow
-     - 21 to 23, 21 to 24
-     - 48.33 to 51.29
-     - 47.47 to 51.81
-     - 100%, 100%
+     - 22; 22 (65.4%) and 23 (34.6%)
+     - 22; 22 (97.2%) and 23 (2.8%)
+     - 49.71 to 49.82
+     - 48.78 to 50.32
    * - fast
-     - 10 to 11, 10 to 11
+     - 10 (49.7%) and 11 (50.3%), both halves
+     - 10 (19.1%) and 11 (80.8%), both halves
      - 49.09 to 51.42
      - 49.06 to 51.39
-     - 100%, 100%
    * - slow_cold
-     - 16 to 17, 16 to 17
-     - 49.74 to 51.57
-     - 49.59 to 51.41
-     - 100%, 100%
+     - 17, 17
+     - 17, 17
+     - 49.74 to 49.83
+     - 49.59 to 49.68
+
+The transistor samples of ``cal`` at fast (seeds 1 to 16) all gave codes 11 and
+11, and all 10 at slow gave 22 and 22. Against the quiet model that outcome has
+a probability near 1e-5 at fast. The ``cal`` samples run under the square,
+which raises both taps by 1.4 to 2.2 mV at the strobe while the replica nodes
+stay put, and the old supply term, one 10 ns VDD step, caught a fifth of that
+shift. Under the square the model gives 16 of 16 at fast a probability of 3.3%
+and 10 of 10 at slow 75%. The comparator sigma taken from the bisection
+samples is also smaller than the 3.24 and 2.85 mV that the coarse ramp read.
 
 The relative 1-sigma mismatch taken from the kit is 0.52% for a divider unit
 and 0.22 to 0.34% for a sub-leg, the switch term included.
@@ -282,9 +331,9 @@ replica node (ZQ for the upper tap, the RPU2-RPD midpoint for the lower one) in
 steps of 0.1 LSB. At every threshold the search is run quiet, then with VDD
 100 mV above and 100 mV below its value at every strobe, which is the step that
 the ``ripple`` testbench's square makes at each strobe. The step moves the
-thresholds by ``a_a dV`` and ``a_b dV``. The threshold ramp of ``model_fit``
-reads ``a_a`` and ``a_b`` only to one ramp step (8 mV/V), so every point is
-also run with each term at both ends of that step, in all nine combinations.
+thresholds by ``a_a dV`` and ``a_b dV``, with both terms as the bisection of
+``model_fit`` reads them. Both lie 40 to 150 steps of its resolution from
+zero, so no bounds are run.
 The ratio error ``e_ratio`` is swept across one LSB of impedance about its
 fitted value. It acts on the main legs alone, so it widens the impedance range
 and leaves the codes unchanged. Noise is left out, and the systematic offsets
@@ -315,59 +364,58 @@ codes go to ``build/sweep/thresholds.txt`` and the summary to
      - pull-down (ohm)
    * - tt
      - 16, 16
-     - 28.95
-     - -7.99, -7.99
-     - 1, 2 (miss)
-     - 2, 4.25e-4 (miss)
-     - 47.45 to 52.82
-     - 47.43 to 52.79
-   * - slow
-     - 22, 23
-     - 21.74
-     - -8.02, -8.02
+     - 29.37
+     - -4.01, -4.05
      - 1, 1
-     - 1, 0
+     - 2, 2.00e-4 (miss)
+     - 47.45 to 52.82
+     - 49.12 to 52.79
+   * - slow
+     - 22, 22
+     - 22.12
+     - -5.86, -5.89
+     - 1, 1
+     - 2, 2.75e-4 (miss)
      - 49.04 to 52.03
-     - 48.14 to 50.99
+     - 48.12 to 51.01
    * - fast
      - 11, 11
-     - 38.29
-     - 0.02, 0.02
+     - 38.75
+     - -1.56, -1.59
      - 1, 1
-     - 0, 0
+     - 1, 0
      - 48.10 to 52.52
      - 48.05 to 52.47
    * - slow_cold
      - 17, 17
-     - 30.51
-     - 0.01, 0.01
-     - 1, 1
+     - 30.78
+     - -2.05, -1.65
      - 0, 0
+     - 1, 0
      - 48.94 to 52.46
      - 48.79 to 52.31
 
-The figures are from the model (``make sweep``), with its parameters fitted in
-that run from the schematic divider, bias, preamplifier and latch and the
-extracted legs. The pull-up never moves by more than 1 LSB on either grid.
+The figures are from the model (``make sweep``, 8 min 1 s of CPU on the same
+machine, run with the same design as the histograms), with its parameters fitted
+in that run from the schematic divider, bias, preamplifier and latch and the
+extracted legs. The pull-up never moves by more than 1 LSB on either grid, and
+on the common sweep no code moves by more than 1 LSB at any corner.
 
-At tt with both taps 0.5 LSB (14.5 mV) low, the first pull-up decision keeps
-its bit by 0.03 mV. A 100 mV step lowers the upper threshold by 0.8 mV, the bit
-is dropped and the pull-up ends at 15 instead of 16. The pull-down search then
-runs against RPU2 at code 15. With ``a_b`` at the upper end of its ramp step
-(0.01 mV/V) the lower threshold does not move, and the pull-down ends at 15
-instead of 17. The pull-down search inherits every pull-up flip through RPU2,
-so it moves by 2 LSB whenever the pull-up flips and its own last decision lies
-close to its boundary in the same direction. On the grid of own tap positions
-this happens at 4.25e-4 of the positions at tt with the fitted terms, and at
-none at the other corners.
+The pull-down search inherits every pull-up flip through RPU2, so it moves by
+2 LSB whenever the pull-up flips and its own last decision lies close to its
+boundary in the same direction. On the grid of own tap positions this happens
+at 2.00e-4 of the positions at tt and 2.75e-4 at slow, against 1e-5, and at
+none at fast and slow_cold. With the ramp-step bounds the share was 4.25e-4 at
+tt and zero at slow, because the coarse ramp read ``a_a`` and ``a_b`` as 8 mV/V
+at tt and slow alike. The sweep still models the ``ripple`` square as
+``a_a`` times 100 mV, while the bisection under the ``cal`` square reads 1.85 to
+3.27 mV of threshold shift, five to ten times more.
 
-Two changes were tried in the model at tt, on the 1000 by 1000 grid of own tap
-positions (a script run outside the repository with the ``tap_grid`` function
-of ``model/sweep.py`` and the tt fit of the run above). A supply filter on the
-comparator that cuts ``a_a`` and ``a_b`` tenfold leaves the share at 1.71e-4
-(4.18e-4 unfiltered on that grid). A hundredfold cut leaves no position above
-1 LSB on that grid, but a pull-up threshold that lies closer to its boundary
-than the 0.008 mV step still flips, and ``tests/test_sweep.py`` shows the 2 LSB
-shift for any nonzero coupling with both thresholds on their boundaries. No
-filter was built in transistors for that reason. The row stays open on the
-pending list.
+Two changes were tried in the model at tt with the earlier coarse fit, on the
+1000 by 1000 grid of own tap positions (a script run outside the repository with
+the ``tap_grid`` function of ``model/sweep.py``). A supply filter on the
+comparator that cuts ``a_a`` and ``a_b`` tenfold left the share at 1.71e-4
+(4.18e-4 unfiltered on that grid). A hundredfold cut left no position above
+1 LSB on that grid, but any nonzero coupling still gives the 2 LSB shift with
+both thresholds on their boundaries, as ``tests/test_sweep.py`` shows. No
+filter was built in transistors. The row stays open on the pending list.

@@ -106,13 +106,24 @@ xbbm data datab drive_h up dnb VDDIO VSSD bbm
 xwire_up up VSSD wireload length=400 vias=7
 xwire_dnb dnb VSSD wireload length=400 vias=7
 
-* Leg drivers, base leg always enabled
-xdrv_base up dnb VDDIO VSSD gp_base gn_base VDDIO VSSD leg_driver weight=12
-xdrv_b0 up dnb pu0_h pd0_hb gp0 gn0 VDDIO VSSD leg_driver weight=1
-xdrv_b1 up dnb pu1_h pd1_hb gp1 gn1 VDDIO VSSD leg_driver weight=2
-xdrv_b2 up dnb pu2_h pd2_hb gp2 gn2 VDDIO VSSD leg_driver weight=4
-xdrv_b3 up dnb pu3_h pd3_hb gp3 gn3 VDDIO VSSD leg_driver weight=8
-xdrv_b4 up dnb pu4_h pd4_hb gp4 gn4 VDDIO VSSD leg_driver weight=16
+* Slow phases for the binary legs
+* With slew_h low, as por holds it, up_slow stays high and dnb_slow low, so the binary legs follow up and dnb as in fast mode.
+xslew_delay up dnb slew_h slew_hb up_slow dnb_slow VDDIO VSSD slew_delay
+xwire_slew_h slew_h VSSD wireload length=150 vias=3
+xwire_slew_hb slew_hb VSSD wireload length=150 vias=3
+xwire_up_slow up_slow VSSD wireload length=350 vias=6
+xwire_dnb_slow dnb_slow VSSD wireload length=350 vias=6
+
+* Slow turn-on of the base leg
+xslew_base up dnb slew_h slew_hb pu0_h pu1_h pu2_h pu3_h pu4_h pd0_hb pd1_hb pd2_hb pd3_hb pd4_hb gp_base gn_base VDDIO VSSD slew_base
+
+* Leg drivers, base leg always enabled and slowed by slew_h
+xdrv_base up dnb VDDIO VSSD slew_h slew_hb VDDIO VSSD gp_base gn_base VDDIO VSSD leg_driver weight=12
+xdrv_b0 up dnb up_slow dnb_slow VSSD VDDIO pu0_h pd0_hb gp0 gn0 VDDIO VSSD leg_driver weight=1
+xdrv_b1 up dnb up_slow dnb_slow VSSD VDDIO pu1_h pd1_hb gp1 gn1 VDDIO VSSD leg_driver weight=2
+xdrv_b2 up dnb up_slow dnb_slow VSSD VDDIO pu2_h pd2_hb gp2 gn2 VDDIO VSSD leg_driver weight=4
+xdrv_b3 up dnb up_slow dnb_slow VSSD VDDIO pu3_h pd3_hb gp3 gn3 VDDIO VSSD leg_driver weight=8
+xdrv_b4 up dnb up_slow dnb_slow VSSD VDDIO pu4_h pd4_hb gp4 gn4 VDDIO VSSD leg_driver weight=16
 
 * Leg gate feeds to the edge of the drawn legs
 * The wiring inside the legs comes from their extraction.

@@ -479,16 +479,21 @@ def block():
     box(top, MET3, width, y0 + PAD_STRAP[0], pad_x[0] - 1, y0 + PAD_STRAP[1])
     label(top, MET3, width + 2, y0 + sum(PAD_STRAP) / 2, "zq")
 
-    # Midpoint across the channel, with the VSSA tap rails of RPU2 and RPD joined
+    # Midpoint across the channel on met3, with the VSSA tap rails of RPU2 and RPD joined
     y0 = PU_ROWS.index("rpu2") * ROW_PITCH
     box(top, MET3, width, y0 + PAD_STRAP[0], pd_x0, y0 + PAD_STRAP[1])
     box(top, MET3, width + 1, y0 + CHANNEL_STRAP[0], pd_x0 - 1, y0 + CHANNEL_STRAP[1])
-    box(top, MET4, width + 1, y0 + CHANNEL_STRAP[0], pd_x0 - 1, y0 + CHANNEL_STRAP[1])
-    cuts(top, VIA3, width + 1, y0 + CHANNEL_STRAP[0], pd_x0 - 1, y0 + CHANNEL_STRAP[1])
     label(top, MET3, (width + pd_x0) / 2, y0 + sum(PAD_STRAP) / 2, "mid")
     # Keep the VSSA crossing 0.45 um below the midpoint strap, which is wide metal
     crossing = (y0 + TAP_RAIL[0], y0 + TAP_RAIL[1] - 0.1)
     box(top, MET3, width, crossing[0], pd_x0, crossing[1])
+
+    # Shield the midpoint from the pad collector with VSSA on met4
+    # The midpoint must cross the collector, which runs the channel's full height. On met4 right under it,
+    # the strap coupled 18 fF onto the pad and stepped it when the replicas switched on.
+    shield = (crossing[0], y0 + CHANNEL_STRAP[1] + 0.5)
+    box(top, MET4, width + 1, shield[0], pd_x0 - 1, shield[1])
+    cuts(top, VIA3, width + 1, crossing[0], pd_x0 - 1, crossing[1])
 
     # Midpoint clamp in the channel above the midpoint strap
     clamp_x = (width + pd_x0) / 2

@@ -5,12 +5,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from zqpad import bench as driver_bench
+from zqpad.waveform import WaveformError, crossings, value_at
+
 from . import blocks
 from .blocks import SimulationError
-from .equations import (CALIBRATION_TEMPERATURE, TEMPERATURES, Parameters, conductance_at, drift,
-                        replica_conductance, search)
+from .equations import (BITS, CALIBRATION_TEMPERATURE, TEMPERATURES, TRIAL, Parameters, conductance_at, drift,
+                        midpoint_voltage, replica_conductance, search, zq_voltage)
 
 R_ZQ = 200.0
+STROBE_LEAD = 1e-9
+INPUTS = {"pu": ("v(zq)", "v(xdut.tap_hi)", "xdut.rpu"), "pd": ("v(xdut.mid)", "v(xdut.tap_lo)", "xdut.rpd")}
 
 
 def corner_conductance(points, temperature):
@@ -31,6 +36,7 @@ def parameters(fit, vddio, temperature, offsets=None):
         k_hi=fit["k_hi"], k_lo=fit["k_lo"],
         v_os_a=offsets.get("v_os_a", 0.0), v_os_b=offsets.get("v_os_b", 0.0),
         e_ratio=conductance_at(temperature, fit["e_ratio_pu"]),
+        bias_pu=fit["bias"]["pu"], bias_pd=fit["bias"]["pd"],
     )
 
 
@@ -46,7 +52,9 @@ def fit_parameters(corner, folder, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         legs_run = pool.submit(blocks.simulate, folder / "legs", "legs", blocks.legs_deck(corner))
         divider_run = pool.submit(blocks.simulate, folder / "divider", "divider", blocks.divider_deck(corner))
-        fit = blocks.parse_legs(legs_run.result(), corner.vddio)
+        legs_log = legs_run.result()
+        fit = blocks.parse_legs(legs_log, corner.vddio)
+        fit["bias"] = blocks.parse_bias(legs_log, corner.vddio)
         fit.update(blocks.parse_divider(divider_run.result()))
     return fit
 
@@ -96,11 +104,17 @@ def print_fit(corner, fit, comparator):
         figures[f"g_sub_{half}_us"] = conductance_at(corner.temp, fit[f"g_{half}"]) * 1e6
         figures[f"e_ratio_{half}_pct"] = conductance_at(corner.temp, fit[f"e_ratio_{half}"]) * 100
         figures[f"switch_share_{half}_pct"] = conductance_at(corner.temp, fit[f"share_{half}"]) * 100
+        figures[f"g_sub_{half}_bias_pct_per_v"] = fit["bias"][half][0] * 100
+        figures[f"g_sub_{half}_bias_pct_per_v2"] = fit["bias"][half][1] * 100
     figures["e_rpu2_pct"] = conductance_at(corner.temp, fit["e_rpu2"]) * 100
     figures["v_os_a_mv"] = comparator["v_os_a"] * 1e3
     figures["v_os_b_mv"] = comparator["v_os_b"] * 1e3
     figures["a_a_mv_per_v"] = comparator["a_a"] * 1e3
     figures["a_b_mv_per_v"] = comparator["a_b"] * 1e3
+    figures["ripple_shift_a_mv"] = comparator["ripple_a"] * 1e3
+    figures["ripple_shift_b_mv"] = comparator["ripple_b"] * 1e3
+    figures["ripple_tap_hi_mv"] = comparator["ripple_tap_hi"] * 1e3
+    figures["ripple_tap_lo_mv"] = comparator["ripple_tap_lo"] * 1e3
     figures["r_zq_node_ohm"] = comparator["r_zq_node"]
     figures["r_mid_node_ohm"] = comparator["r_mid_node"]
     for pair in ("a", "b"):
@@ -134,6 +148,81 @@ def model_figures(corner, fit, comparator, transistors):
     }
 
 
+def trial_codes(code):
+    """The five trial codes of a search that ended at the given code, first bit first."""
+    trials = []
+    for index in range(BITS):
+        bit = TRIAL >> index
+        trials.append((code & ~(2 * bit - 1)) | bit)
+    return trials
+
+
+def strobe_readings(trace, edges):
+    """Comparator input (replica node less its tap) and the replica's code just before the strobe ahead of each edge.
+
+    Edges are rising clock edges counted from the release of rst_n, as in the model's decisions.
+    """
+    level = driver_bench.logic_level(trace)
+    releases = crossings(trace.time, trace["v(rst_n)"], level, "rise")
+    if len(releases) != 1:
+        raise WaveformError(f"{trace.source}: rst_n was released {len(releases)} times, not once")
+    rises = [edge for edge in crossings(trace.time, trace["v(clk)"], level, "rise") if edge > releases[0]]
+    falls = crossings(trace.time, trace["v(clk)"], level, "fall")
+    readings = []
+    for edge, phase in edges:
+        if edge < 2 or edge > len(rises):
+            raise WaveformError(f"{trace.source}: the run holds {len(rises)} rising clock edges, not edge {edge}")
+        strobes = [fall for fall in falls if rises[edge - 2] < fall < rises[edge - 1]]
+        if len(strobes) != 1:
+            raise WaveformError(f"{trace.source}: {len(strobes)} falling clock edges before rising edge {edge}")
+        node, tap, code = INPUTS[phase]
+        when = strobes[0] - STROBE_LEAD
+        readings.append((value_at(trace.time, trace[node], when) - value_at(trace.time, trace[tap], when),
+                         driver_bench.read_code(trace, code, when)))
+    return readings
+
+
+def model_inputs(p, code_pu, code_pd):
+    """The model's replica node less its tap at each trial code of a search that ended at the given codes."""
+    values = [zq_voltage(p, trial) - p.k_hi * p.vddio for trial in trial_codes(code_pu)]
+    values += [midpoint_voltage(p, code_pu, trial) - p.k_lo * p.vddio for trial in trial_codes(code_pd)]
+    return values
+
+
+def largest_difference(measured, expected):
+    """The largest absolute difference of two equally long lists, and its index."""
+    if len(measured) != len(expected) or not measured:
+        raise SimulationError(f"margins: {len(measured)} measured inputs against {len(expected)} of the model")
+    differences = [abs(value - model) for value, model in zip(measured, expected)]
+    worst = max(range(len(differences)), key=differences.__getitem__)
+    return differences[worst], worst
+
+
+def margin_figures(p, transistors):
+    """Comparator input at the ten strobes of the transistor calibration against the model's, at its trial codes."""
+    edges = [(edge, phase) for edge, phase, _, _ in search(p).decisions]
+    try:
+        readings = strobe_readings(transistors["trace"], edges)
+    except WaveformError as problem:
+        raise SimulationError(f"margins: {problem}") from None
+
+    # Check that each strobe saw the trial code of the transistors' own search
+    trials = trial_codes(transistors["code_pu"]) + trial_codes(transistors["code_pd"])
+    for index, ((_, phase), (_, code), trial) in enumerate(zip(edges, readings, trials)):
+        if code != trial:
+            raise SimulationError(f"margins: strobe {index + 1} ({phase}) saw replica code {code}, not trial {trial}")
+
+    measured = [value for value, _ in readings]
+    expected = model_inputs(p, transistors["code_pu"], transistors["code_pd"])
+    worst, _ = largest_difference(measured, expected)
+    figures = {}
+    for index, ((_, phase), value, model) in enumerate(zip(edges, measured, expected)):
+        figures[f"input_{phase}{index % BITS + 1}_mv"] = value * 1e3
+        figures[f"model_input_{phase}{index % BITS + 1}_mv"] = model * 1e3
+    figures["model_margin_mv"] = worst * 1e3
+    return figures
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("fit", "model"):
         print("usage: python3 -m model.bench fit|model", file=sys.stderr)
@@ -155,7 +244,10 @@ def main(argv):
             cal_run.result()
         transistors = blocks.parse_cal(folder / "cal" / "cal.txt")
         print_fit(corner, fit, comparator)
-        for name, value in model_figures(corner, fit, comparator, transistors).items():
+        figures = model_figures(corner, fit, comparator, transistors)
+        offsets = {"v_os_a": comparator["v_os_a"], "v_os_b": comparator["v_os_b"]}
+        figures.update(margin_figures(parameters(fit, corner.vddio, corner.temp, offsets), transistors))
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
     except KeyError as missing:

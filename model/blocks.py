@@ -10,7 +10,7 @@ from pathlib import Path
 
 from zqpad import bench as driver_bench
 from zqpad import comparator as comparator_figures
-from zqpad.waveform import WaveformError, read
+from zqpad.waveform import WaveformError, read, value_at
 
 from .equations import BASE_LSB, TEMPERATURES, TOP_CODE
 
@@ -19,9 +19,16 @@ BOLTZMANN = 1.380649e-23
 REPLICA_SUB_LEGS = BASE_LSB + TOP_CODE
 MAIN_SUB_LEGS = 4 * REPLICA_SUB_LEGS
 PERIOD = 100e-9
-RAMP_CYCLES = 20
-RAMP_SPAN = 8e-3
+SEARCH_STROBES = 14
+SEARCH_SPAN = 8e-3
+SEARCH_CAPACITANCE = 1e-12
+SEARCH_PULSE = 1e-9
+SEARCH_PULSE_EDGE = 0.1e-9
+SEARCH_PULSE_DELAY = 1e-9
+SEARCH_WINDOW_DELAY = 2e-9
 SUPPLY_STEP = -0.1
+BOUNCE = 0.05
+BIAS_STEP = 0.3
 STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_2")
 
 SPICEINIT = """set num_threads=1
@@ -151,16 +158,45 @@ foreach temperature {temperatures}
   let switch = v(xsingle_n.sw)
   echo "legs_pd temp=$temperature main=$&main rpd=$&rpd single=$&single switch=$&switch"
 end
+
+* Replica rows at the corner temperature over the voltage across them
+option temp={temp}
+{bias_points}
 .endc
 
 .end
 """
 
 
+LEGS_BIAS = """
+* {across:.9g} V across each replica row
+alter vgp dc=0
+alter vgn dc=0
+alter vzq dc={zq:.9g}
+op
+let rpu1 = i(vzq)
+echo "legs_bias_pu across={across:.9g} rpu1=$&rpu1"
+alter vgp dc={vddio:.9g}
+alter vgn dc={vddio:.9g}
+alter vmid dc={mid:.9g}
+op
+let rpd = -i(vmid)
+echo "legs_bias_pd across={across:.9g} rpd=$&rpd"
+alter vzq dc={half:.9g}
+alter vmid dc={half:.9g}"""
+
+
+def bias_voltages(vddio):
+    """Voltages across a replica row for the fit of its conductance: VDDIO/2 and a step either side."""
+    return [vddio / 2 - BIAS_STEP, vddio / 2, vddio / 2 + BIAS_STEP]
+
+
 def legs_deck(corner, temperatures=TEMPERATURES):
     listed = " ".join(f"{temperature:g}" for temperature in temperatures)
+    points = "".join(LEGS_BIAS.format(across=across, zq=corner.vddio - across, mid=across, vddio=corner.vddio,
+                                      half=corner.vddio / 2) for across in bias_voltages(corner.vddio))
     return LEGS_DECK.format(header=corner.header, netlist=corner.netlist, vddio=corner.vddio,
-                            half=corner.vddio / 2, temperatures=listed)
+                            half=corner.vddio / 2, temperatures=listed, temp=f"{corner.temp:g}", bias_points=points)
 
 
 def parse_legs(log, vddio, temperatures=TEMPERATURES):
@@ -194,6 +230,27 @@ def parse_legs(log, vddio, temperatures=TEMPERATURES):
         fit["r_main_pu"][temperature] = half / up["main"]
         fit["r_main_pd"][temperature] = half / down["main"]
     return fit
+
+
+def parse_bias(log, vddio):
+    """Terms in the voltage across a sub-leg and in its square, relative to its conductance at VDDIO/2, each half."""
+    expected = bias_voltages(vddio)
+    terms = {}
+    for half, current in (("pu", "rpu1"), ("pd", "rpd")):
+        records = tagged(log, f"legs_bias_{half}", ("across", current))
+        found = {}
+        for record in records:
+            matches = [across for across in expected if abs(record["across"] - across) < 1e-6]
+            if len(matches) != 1 or matches[0] in found:
+                raise SimulationError(f"legs: an unexpected or repeated point at {record['across']:g} V across {half}")
+            if not record[current] > 0:
+                raise SimulationError(f"legs: no {half} current with {record['across']:g} V across the row")
+            found[matches[0]] = record[current] / matches[0]
+        if len(found) != len(expected):
+            raise SimulationError(f"legs: {len(found)} of {len(expected)} bias points for {half}")
+        low, centre, high = (found[across] / found[expected[1]] for across in expected)
+        terms[half] = ((high - low) / (2 * BIAS_STEP), (high + low - 2 * centre) / (2 * BIAS_STEP ** 2))
+    return terms
 
 
 # ---------------------------------------------------------------- divider
@@ -238,17 +295,23 @@ def parse_divider(log):
 
 # ---------------------------------------------------------------- comparator thresholds
 
-COMPARATOR_DECK = """* Comparator thresholds, quiet and with a VDD step at the strobe
+COMPARATOR_DECK = """* Comparator thresholds, quiet, with a VDD step at the strobe and under the testbench square
 .include {header}
 .include {netlist}
 .include standard_cells.spice
 
-* Supplies, VDD stepped at the strobe during the stepped ramps
+* Supplies
+* VDD steps at the strobe for 10 ns in the stepped searches. In the square searches VDD and
+* VSSD follow the 50 MHz square of the cal and ripple testbenches, which falls at every strobe.
 vvddio vddio 0 {vddio}
-vvssd vssd 0 0
 vsquare square 0 pulse(0 1 150n 0.5n 0.5n 9.5n {period})
-vgate gate 0 pwl(0 0 {step_a} 0 {step_a_on} 1 {end_a} 1 {end_a_on} 0 {step_b} 0 {step_b_on} 1)
-bvdd vdd 0 v={vdd} + {dv}*v(square)*v(gate)
+vripple ripple 0 pulse(0 1 150n 0.5n 0.5n 9.5n 20n)
+vgate gate 0 pwl(0 0 {step_a} 0 {step_a_on} 1 {square_a} 1 {square_a_on} 0 {step_b} 0 {step_b_on} 1
++ {square_b} 1 {square_b_on} 0)
+vgate_square gate_square 0 pwl(0 0 {square_a} 0 {square_a_on} 1 {end_a} 1 {end_a_on} 0 {square_b} 0
++ {square_b_on} 1 {end_b} 1 {end_b_on} 0)
+bvdd vdd 0 v={vdd} + {dv}*(v(square)*v(gate) + v(ripple)*v(gate_square))
+bvssd vssd 0 v={bounce}*v(ripple)*v(gate_square)
 
 * Clock through 50 ohm into the strobe buffer
 vclk clk_source 0 pulse(0 {vdd} {period} 0.5n 0.5n {high} {period})
@@ -272,17 +335,22 @@ ven_div_hb en_div_hb_source 0 pwl(0 {vddio} {on} {vddio} {on_edge} 0)
 ren_div_h en_div_h_source en_div_h 1k
 ren_div_hb en_div_hb_source en_div_hb 1k
 
-* Replica nodes through their Thevenin resistance, each ramped twice
-vzq zq_source 0 pwl(0 0 {on} 0 {on_edge} {zq_low} {ramp_a} {zq_low} {step_a} {zq_high}
-+ {step_a_on} {zq_low} {end_a} {zq_high} {end_a_on} 0)
+* Bisection about each tap
+* Each integrator is stepped by a charge pulse after every strobe of its search, towards the
+* threshold and by half its last step, so the trial input converges on the threshold.
+{searches}
+
+* Replica nodes at their taps through their Thevenin resistance, plus the trial of the active search
+vzq_tap zq_tap 0 pwl(0 0 {on} 0 {on_edge} {zq_tap} {end_a} {zq_tap} {end_a_on} 0)
+bzq zq_source 0 v=v(zq_tap) + {zq_trial}
 rzq zq_source zq {r_zq}
 xwire_zq zq 0 wireload length=394 vias=43
-vmid mid_source 0 pwl(0 0 {switch} 0 {switch_edge} {mid_low} {ramp_b} {mid_low} {step_b} {mid_high}
-+ {step_b_on} {mid_low} {end_b} {mid_high})
+vmid_tap mid_tap 0 pwl(0 0 {switch} 0 {switch_edge} {mid_tap})
+bmid mid_source 0 v=v(mid_tap) + {mid_trial}
 rmid mid_source mid {r_mid}
 xwire_mid mid 0 wireload length=587 vias=86
 
-* Ramp marks
+* Search marks
 vmark mark 0 pwl(0 0 {ramp_a} 0 {ramp_a_on} 1 {end_a} 1 {end_a_on} 0 {ramp_b} 0 {ramp_b_on} 1 {end_b} 1 {end_b_on} 0)
 rmark mark 0 1meg
 
@@ -310,19 +378,63 @@ wrdata thresholds.txt v(strobe) v(cmp) v(zq) v(tap_hi) v(mid) v(tap_lo) v(en_a) 
 .end
 """
 
+SUPPLIES = ("quiet", "stepped", "square")
+
+SEARCH = """vweight_{name} weight_{name} 0 pwl(0 0 {pulses})
+bstep_{name} 0 trial_{name} i=v(weight_{name})*(1 - 2*v(cmp)/v(vdd))
+ctrial_{name} trial_{name} 0 {capacitance}
+rtrial_{name} trial_{name} 0 1e12
+vwindow_{name} window_{name} 0 pwl(0 0 {start} 0 {start_on} 1 {end} 1 {end_on} 0)"""
+
 
 def comparator_plan():
-    """Start and end of each ramp in seconds: pair A quiet, A stepped, pair B quiet, B stepped."""
-    ramp = RAMP_CYCLES * PERIOD
+    """Start and end of each search in seconds: pair A quiet, stepped and squared, then pair B."""
+    search = SEARCH_STROBES * PERIOD
     ramp_a = 4 * PERIOD
-    step_a = ramp_a + ramp
-    end_a = step_a + ramp
+    step_a = ramp_a + search
+    square_a = step_a + search
+    end_a = square_a + search
     switch = end_a + PERIOD
     ramp_b = switch + 3 * PERIOD
-    step_b = ramp_b + ramp
-    end_b = step_b + ramp
-    return {"ramp_a": ramp_a, "step_a": step_a, "end_a": end_a, "switch": switch,
-            "ramp_b": ramp_b, "step_b": step_b, "end_b": end_b}
+    step_b = ramp_b + search
+    square_b = step_b + search
+    end_b = square_b + search
+    return {"ramp_a": ramp_a, "step_a": step_a, "square_a": square_a, "end_a": end_a, "switch": switch,
+            "ramp_b": ramp_b, "step_b": step_b, "square_b": square_b, "end_b": end_b}
+
+
+def search_windows(plan):
+    """Start and end of each search, by pair and supply."""
+    return {("a", "quiet"): (plan["ramp_a"], plan["step_a"]), ("a", "stepped"): (plan["step_a"], plan["square_a"]),
+            ("a", "square"): (plan["square_a"], plan["end_a"]),
+            ("b", "quiet"): (plan["ramp_b"], plan["step_b"]), ("b", "stepped"): (plan["step_b"], plan["square_b"]),
+            ("b", "square"): (plan["square_b"], plan["end_b"])}
+
+
+def search_steps(span=SEARCH_SPAN, strobes=SEARCH_STROBES):
+    """Trial steps after each strobe but the last: half the span, then half the step before."""
+    return [span / 2 ** (index + 1) for index in range(strobes - 1)]
+
+
+def search_resolution(span=SEARCH_SPAN, strobes=SEARCH_STROBES):
+    """Width of the last bracket about the threshold."""
+    return 2 * search_steps(span, strobes)[-1]
+
+
+def search_sources(name, first_edge, edge):
+    """Integrator, charge pulses and window of one bisection whose first strobe follows the given rising edge."""
+    current = SEARCH_CAPACITANCE / (SEARCH_PULSE - SEARCH_PULSE_EDGE)
+    pulses = []
+    for index, step in enumerate(search_steps()):
+        begin = first_edge + (index + 1) * PERIOD + SEARCH_PULSE_DELAY
+        for time, value in ((begin, 0), (begin + SEARCH_PULSE_EDGE, current * step),
+                            (begin + SEARCH_PULSE - SEARCH_PULSE_EDGE, current * step), (begin + SEARCH_PULSE, 0)):
+            pulses.append(f"{time:.9g} {value:.9g}")
+    start = first_edge + SEARCH_WINDOW_DELAY
+    end = start + SEARCH_STROBES * PERIOD
+    return SEARCH.format(name=name, pulses=" ".join(pulses), capacitance=SEARCH_CAPACITANCE,
+                         start=f"{start:.9g}", start_on=f"{start + edge:.9g}",
+                         end=f"{end:.9g}", end_on=f"{end + edge:.9g}")
 
 
 def comparator_deck(corner, k_hi, k_lo, r_zq, r_mid):
@@ -331,14 +443,17 @@ def comparator_deck(corner, k_hi, k_lo, r_zq, r_mid):
     edge = 0.5e-9
     times = {name: value + offset for name, value in plan.items()}
     times.update({f"{name}_on": value + edge for name, value in times.items()})
+    searches = {f"{pair}_{kind}": start for (pair, kind), (start, _) in search_windows(plan).items()}
     values = {
         "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd, "vddio": corner.vddio,
-        "dv": SUPPLY_STEP, "period": PERIOD, "high": PERIOD / 2 - 0.5e-9,
+        "dv": SUPPLY_STEP, "bounce": BOUNCE, "period": PERIOD, "high": PERIOD / 2 - 0.5e-9,
         "on": PERIOD + 1e-9, "on_edge": PERIOD + 1.5e-9,
         "switch_edge": times["switch"] + edge,
-        "zq_low": k_hi * corner.vddio - RAMP_SPAN, "zq_high": k_hi * corner.vddio + RAMP_SPAN,
-        "mid_low": k_lo * corner.vddio - RAMP_SPAN, "mid_high": k_lo * corner.vddio + RAMP_SPAN,
+        "zq_tap": k_hi * corner.vddio, "mid_tap": k_lo * corner.vddio,
         "r_zq": r_zq, "r_mid": r_mid, "stop": plan["end_b"] + 1.5 * PERIOD,
+        "searches": "\n".join(search_sources(name, start, edge) for name, start in searches.items()),
+        "zq_trial": " + ".join(f"v(trial_a_{kind})*v(window_a_{kind})" for kind in SUPPLIES),
+        "mid_trial": " + ".join(f"v(trial_b_{kind})*v(window_b_{kind})" for kind in SUPPLIES),
     }
     values.update(times)
     return COMPARATOR_DECK.format(**{key: f"{value:.9g}" if isinstance(value, float) else value
@@ -346,27 +461,46 @@ def comparator_deck(corner, k_hi, k_lo, r_zq, r_mid):
 
 
 def parse_thresholds(path):
-    """Threshold of each pair, quiet and stepped, and its shift per volt of VDD step."""
-    plan = comparator_plan()
-    windows = {("a", "quiet"): (plan["ramp_a"], plan["step_a"]), ("a", "stepped"): (plan["step_a"], plan["end_a"]),
-               ("b", "quiet"): (plan["ramp_b"], plan["step_b"]), ("b", "stepped"): (plan["step_b"], plan["end_b"])}
+    """Threshold of each pair, quiet, its shift per volt of VDD step, and its shift under the testbench square.
+
+    The square also moves the taps before the strobe, so its threshold is read against each tap's
+    value in the quiet search, as the model's equations hold the taps at k VDDIO.
+    """
+    windows = search_windows(comparator_plan())
+    taps = {"a": "v(tap_hi)", "b": "v(tap_lo)"}
     try:
-        records = comparator_figures.decisions(read(path))
-        found = {}
+        trace = read(path)
+        records = comparator_figures.decisions(trace)
+        found, tap_values = {}, {}
         for (pair, kind), (start, end) in windows.items():
-            points = [(record["input"], record["decision"]) for record in records
-                      if record["pair"] == pair and record["mark"] == comparator_figures.RAMP
-                      and start < record["time"] < end + PERIOD / 2]
+            chosen = [record for record in records if record["pair"] == pair
+                      and record["mark"] == comparator_figures.SEARCH and start < record["time"] < end]
+            if len(chosen) != SEARCH_STROBES:
+                raise WaveformError(f"pair {pair.upper()} {kind}: {len(chosen)} strobes, not {SEARCH_STROBES}")
+            tap_values[pair, kind] = [value_at(trace.time, trace[taps[pair]], record["time"] - comparator_figures.LEAD)
+                                      for record in chosen]
+            points = [(record["input"], record["decision"]) for record in chosen]
+            if kind == "square":
+                quiet_tap = sum(tap_values[pair, "quiet"]) / SEARCH_STROBES
+                points = [(value + tap - quiet_tap, decision)
+                          for (value, decision), tap in zip(points, tap_values[pair, kind])]
             try:
                 found[pair, kind] = comparator_figures.threshold(points)
             except WaveformError as problem:
                 raise WaveformError(f"pair {pair.upper()} {kind}: {problem}") from None
     except WaveformError as problem:
         raise SimulationError(f"thresholds: {problem}") from None
+
+    def tap_shift(pair):
+        return (sum(tap_values[pair, "square"]) - sum(tap_values[pair, "quiet"])) / SEARCH_STROBES
+
     return {
         "v_os_a": found["a", "quiet"], "v_os_b": found["b", "quiet"],
         "a_a": (found["a", "stepped"] - found["a", "quiet"]) / SUPPLY_STEP,
         "a_b": (found["b", "stepped"] - found["b", "quiet"]) / SUPPLY_STEP,
+        "ripple_a": found["a", "square"] - found["a", "quiet"],
+        "ripple_b": found["b", "square"] - found["b", "quiet"],
+        "ripple_tap_hi": tap_shift("a"), "ripple_tap_lo": tap_shift("b"),
     }
 
 
@@ -509,9 +643,13 @@ roe oe_source oe 50
 vdin din_source 0 0
 rdin din_source din 50
 
+* Comparator inputs and replica codes for the model's margins
 .save v(vdd) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)
++ v(zq) v(xdut.mid) v(xdut.tap_hi) v(xdut.tap_lo)
++ v(xdut.rpu4) v(xdut.rpu3) v(xdut.rpu2) v(xdut.rpu1) v(xdut.rpu0)
++ v(xdut.rpd4) v(xdut.rpd3) v(xdut.rpd2) v(xdut.rpd1) v(xdut.rpd0)
 
 .control
 set num_threads=1
@@ -521,6 +659,9 @@ tran 1n 1960n 0 5n
 wrdata cal.txt v(vdd) v(clk) v(rst_n) v(done) v(cal_err)
 + v(code_pu4) v(code_pu3) v(code_pu2) v(code_pu1) v(code_pu0)
 + v(code_pd4) v(code_pd3) v(code_pd2) v(code_pd1) v(code_pd0)
++ v(zq) v(xdut.mid) v(xdut.tap_hi) v(xdut.tap_lo)
++ v(xdut.rpu4) v(xdut.rpu3) v(xdut.rpu2) v(xdut.rpu1) v(xdut.rpu0)
++ v(xdut.rpd4) v(xdut.rpd3) v(xdut.rpd2) v(xdut.rpd1) v(xdut.rpd0)
 .endc
 
 .end
@@ -572,10 +713,13 @@ def cal_deck(corner, folder):
 
 
 def parse_cal(path):
+    """Codes and done cycles of the quiet calibration, with its waveform for the margins."""
     try:
-        result = driver_bench.calibration(read(path))
+        trace = read(path)
+        result = driver_bench.calibration(trace)
     except WaveformError as problem:
         raise SimulationError(f"calibration: {problem}") from None
     if not result:
         raise SimulationError("calibration: done never rose")
+    result["trace"] = trace
     return result

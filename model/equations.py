@@ -11,6 +11,8 @@ SETTLE_CYCLES = 3
 RELEASE_CYCLES = 2
 TEMPERATURES = (-40.0, 27.0, 85.0)
 CALIBRATION_TEMPERATURE = 27.0
+SOLVE_TOLERANCE = 1e-12
+SOLVE_STEPS = 100
 
 
 @dataclass(frozen=True)
@@ -29,6 +31,12 @@ class Parameters:
     e_ratio: float = 0.0
     # Pull-down sub-leg conductance; zero takes g_sub, as the logic cases do
     g_sub_pd: float = 0.0
+    # Relative change of a sub-leg's conductance with the voltage across it, from VDDIO/2 on, in
+    # that voltage and its square (per V and per V^2), for each half. The switch and the poly
+    # resistor are not linear, and with a constant conductance the model put ZQ 2.8 mV low and the
+    # midpoint 7.3 mV high at the second trial of a tt calibration, 200 mV off its tap.
+    bias_pu: tuple = (0.0, 0.0)
+    bias_pd: tuple = (0.0, 0.0)
 
     @property
     def g_pd(self):
@@ -58,15 +66,50 @@ def impedance(code: int, g_sub: float, e_ratio: float = 0.0) -> float:
     return 1.0 / main_conductance(code, g_sub, e_ratio)
 
 
+def bias_factor(terms, across: float, vddio: float) -> float:
+    """A sub-leg's conductance with the given voltage across it, over its conductance at VDDIO/2."""
+    shift = across - vddio / 2
+    factor = 1.0 + terms[0] * shift + terms[1] * shift * shift
+    if not factor > 0:
+        raise ValueError(f"terms {terms} leave no conductance with {across:g} V across a sub-leg")
+    return factor
+
+
+def _settle(node, start):
+    """Fixed point of a node voltage whose replica conductances follow the voltage across them."""
+    voltage = start
+    for _ in range(SOLVE_STEPS):
+        updated = node(voltage)
+        if abs(updated - voltage) < SOLVE_TOLERANCE:
+            return updated
+        voltage = updated
+    raise ValueError(f"the replica node did not settle in {SOLVE_STEPS} steps")
+
+
 def zq_voltage(p: Parameters, code: int) -> float:
     conductance = replica_conductance(code, p.g_sub)
-    return p.vddio * p.r_zq * conductance / (1.0 + p.r_zq * conductance)
+
+    def node(voltage):
+        g = conductance * bias_factor(p.bias_pu, p.vddio - voltage, p.vddio)
+        return p.vddio * p.r_zq * g / (1.0 + p.r_zq * g)
+
+    if not any(p.bias_pu):
+        return node(0.0)
+    return _settle(node, p.vddio / 2)
 
 
 def midpoint_voltage(p: Parameters, code_pu: int, code: int) -> float:
     pull_up = replica_conductance(code_pu, p.g_sub)
     pull_down = replica_conductance(code, p.g_pd)
-    return p.vddio * pull_up / (pull_up + pull_down)
+
+    def node(voltage):
+        up = pull_up * bias_factor(p.bias_pu, p.vddio - voltage, p.vddio)
+        down = pull_down * bias_factor(p.bias_pd, voltage, p.vddio)
+        return p.vddio * up / (up + down)
+
+    if not any(p.bias_pu) and not any(p.bias_pd):
+        return node(0.0)
+    return _settle(node, p.vddio / 2)
 
 
 def pull_up_keep(p: Parameters, code: int) -> bool:

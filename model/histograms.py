@@ -40,7 +40,9 @@ def fitted(config, corner, out):
             except ValueError:
                 raise HistogramError(f"{log}: '{line.strip()}' is not a number") from None
     needed = ("tap_hi_ratio", "tap_lo_ratio", "g_sub_pu_us", "g_sub_pd_us", "v_os_a_mv", "v_os_b_mv",
-              "e_ratio_pu_pct", "e_ratio_pd_pct", "switch_share_pu_pct", "switch_share_pd_pct", "v_n_a_uv", "v_n_b_uv")
+              "e_ratio_pu_pct", "e_ratio_pd_pct", "switch_share_pu_pct", "switch_share_pd_pct", "v_n_a_uv", "v_n_b_uv",
+              "g_sub_pu_bias_pct_per_v", "g_sub_pu_bias_pct_per_v2", "g_sub_pd_bias_pct_per_v", "g_sub_pd_bias_pct_per_v2",
+              "ripple_shift_a_mv", "ripple_shift_b_mv")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise HistogramError(f"{log} has no {', '.join(missing)}")
@@ -55,6 +57,12 @@ def corner_vddio(corner):
             if found:
                 return float(found.group(1))
     raise HistogramError(f"no vddio for corner {corner}")
+
+
+def code_shares(codes):
+    """Each code with its share of the samples in percent, lowest code first."""
+    values, counts = np.unique(codes.astype(int), return_counts=True)
+    return ", ".join(f"{value} {100.0 * count / len(codes):.1f}%" for value, count in zip(values, counts))
 
 
 def yield_pct(values, window):
@@ -105,7 +113,7 @@ def main(argv=None):
     parser.add_argument("--output", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
 
-    results = {}
+    results, rippled = {}, {}
     try:
         for corner in arguments.corners:
             figures = fitted(arguments.config, corner, ROOT / "build" / "histograms" / corner)
@@ -117,17 +125,22 @@ def main(argv=None):
             }
             nominal = montecarlo.nominal_parameters(figures, vddio)
             print(f"histograms: {arguments.samples} samples at {corner}, seed {SEED}", flush=True)
-            samples, sigma = montecarlo.run(nominal, fit, arguments.samples, SEED, vddio)
+            samples, sigma = montecarlo.run(nominal, fit, arguments.samples, SEED, vddio, corner)
             results[corner] = (samples, sigma)
+
+            # Repeat the same draws with the thresholds the cal testbench's square gives
+            shift = (figures["ripple_shift_a_mv"] * 1e-3, figures["ripple_shift_b_mv"] * 1e-3)
+            rippled[corner] = montecarlo.run(nominal, fit, arguments.samples, SEED, vddio, corner, shift)[0]
     except (HistogramError, montecarlo.StatisticsError) as problem:
         print(f"histograms: {problem}", file=sys.stderr)
         return 1
 
     # Print yields and spreads
-    print("corner     sigma unit  sigma leg pu  sigma leg pd  codes pu    codes pd    "
+    print("corner     sigma A  sigma B  sigma unit  sigma leg pu  sigma leg pd  codes pu    codes pd    "
           "yield 15% pu  pd     yield 7% pu  pd")
     for corner, (samples, sigma) in results.items():
-        print(f"{corner:10s} {sigma['unit'] * 100:8.3f}%  {sigma['leg_pu'] * 100:10.3f}%  {sigma['leg_pd'] * 100:10.3f}%  "
+        print(f"{corner:10s} {sigma['offset_a'] * 1e3:4.2f} mV  {sigma['offset_b'] * 1e3:4.2f} mV  "
+              f"{sigma['unit'] * 100:8.3f}%  {sigma['leg_pu'] * 100:10.3f}%  {sigma['leg_pd'] * 100:10.3f}%  "
               f"{int(samples[:, 0].min()):3d} to {int(samples[:, 0].max()):3d}  "
               f"{int(samples[:, 1].min()):3d} to {int(samples[:, 1].max()):3d}  "
               f"{yield_pct(samples[:, 2], WIDE):8.2f}% {yield_pct(samples[:, 3], WIDE):7.2f}%  "
@@ -135,6 +148,9 @@ def main(argv=None):
         for column, half in ((2, "pu"), (3, "pd")):
             print(f"{corner} r_{half}_ohm mean {samples[:, column].mean():.3f} sigma {samples[:, column].std():.3f} "
                   f"min {samples[:, column].min():.3f} max {samples[:, column].max():.3f}")
+        for column, half in ((0, "pu"), (1, "pd")):
+            print(f"{corner} code_{half} quiet: {code_shares(samples[:, column])}; "
+                  f"under the cal square: {code_shares(rippled[corner][:, column])}")
     draw(results, Path(arguments.output))
     print(f"histograms: wrote model_codes.png and model_impedance.png in {arguments.output}")
     return 0

@@ -21,9 +21,11 @@ SWITCH_N = (2.05, 0.5)
 UNIT_WIDTH, UNIT_LENGTH = 5.73, 5.27
 SERIES, PARALLEL = 55, 18
 
-# Comparator offset, 1 sigma of the 20 mismatch samples at slow (schematic) in the CI sign-off run
-# of signoff/zq_driver.toml, pair with latch. Used at every corner.
-COMPARATOR_SIGMA = {"a": 3.24e-3, "b": 2.85e-3}
+# Comparator offset, pair with latch: 1 sigma of the 20 mismatch samples of the comparator bench
+# (bisection, schematic) at slow and at fast. The earlier 3.24 and 2.85 mV came from the 0.5 mV
+# ramp at slow and were used at every corner, which widened the fast codes. The corners without
+# samples take the slow figure, the larger.
+COMPARATOR_SIGMA = {"slow": {"a": 2.164e-3, "b": 1.862e-3}, "fast": {"a": 1.821e-3, "b": 1.481e-3}}
 
 # Estimates where the kit gives no figure: the thick-oxide threshold near 0.9 V sets the switch
 # overdrive, and the binning terms of the kit's delvto line scale the Pelgrom term by about 3.
@@ -72,9 +74,15 @@ def switch_sigma(kind, vddio, share):
     return share * vth_sigma / (vddio - SWITCH_THRESHOLD)
 
 
-def statistics(vddio, share_pu, share_pd):
+def comparator_sigma(corner):
+    return COMPARATOR_SIGMA.get(corner, COMPARATOR_SIGMA["slow"])
+
+
+def statistics(vddio, share_pu, share_pd, corner):
     leg = resistor_sigma(LEG_WIDTH, LEG_LENGTH)
+    offset = comparator_sigma(corner)
     return {
+        "offset_a": offset["a"], "offset_b": offset["b"],
         "unit": resistor_sigma(UNIT_WIDTH, UNIT_LENGTH),
         "leg_pu": math.hypot(leg * (1 - share_pu), switch_sigma("p", vddio, share_pu)),
         "leg_pd": math.hypot(leg * (1 - share_pd), switch_sigma("n", vddio, share_pd)),
@@ -125,8 +133,8 @@ def sample(nominal, sigma, fit, rng, noise=True):
 
     # Draw offsets once and noise at every decision
     base = replace(nominal, k_hi=k_hi, k_lo=k_lo,
-                   v_os_a=nominal.v_os_a + COMPARATOR_SIGMA["a"] * rng.standard_normal(),
-                   v_os_b=nominal.v_os_b + COMPARATOR_SIGMA["b"] * rng.standard_normal())
+                   v_os_a=nominal.v_os_a + sigma["offset_a"] * rng.standard_normal(),
+                   v_os_b=nominal.v_os_b + sigma["offset_b"] * rng.standard_normal())
     noise_a = fit["v_n_a"] * rng.standard_normal(BITS) if noise else np.zeros(BITS)
     noise_b = fit["v_n_b"] * rng.standard_normal(BITS) if noise else np.zeros(BITS)
 
@@ -152,10 +160,12 @@ def sample(nominal, sigma, fit, rng, noise=True):
     return code_pu, code_pd, r_pu, r_pd
 
 
-def run(nominal, fit, count, seed, vddio):
-    sigma = statistics(vddio, fit["share_pu"], fit["share_pd"])
+def run(nominal, fit, count, seed, vddio, corner, shift=(0.0, 0.0)):
+    """Samples of the calibration, with each threshold moved by the given shift (the testbench square)."""
+    sigma = statistics(vddio, fit["share_pu"], fit["share_pd"], corner)
+    moved = replace(nominal, v_os_a=nominal.v_os_a + shift[0], v_os_b=nominal.v_os_b + shift[1])
     rng = np.random.default_rng(seed)
-    results = np.array([sample(nominal, sigma, fit, rng) for _ in range(count)])
+    results = np.array([sample(moved, sigma, fit, rng) for _ in range(count)])
     return results, sigma
 
 
@@ -166,4 +176,6 @@ def nominal_parameters(figures, vddio):
         g_sub=figures["g_sub_pu_us"] * 1e-6, g_sub_pd=figures["g_sub_pd_us"] * 1e-6,
         k_hi=figures["tap_hi_ratio"], k_lo=figures["tap_lo_ratio"],
         v_os_a=figures["v_os_a_mv"] * 1e-3, v_os_b=figures["v_os_b_mv"] * 1e-3,
+        bias_pu=(figures["g_sub_pu_bias_pct_per_v"] / 100, figures["g_sub_pu_bias_pct_per_v2"] / 100),
+        bias_pd=(figures["g_sub_pd_bias_pct_per_v"] / 100, figures["g_sub_pd_bias_pct_per_v2"] / 100),
     )

@@ -23,11 +23,12 @@ GRID_POINTS = 200
 RIPPLE_LIMIT_LSB = 1
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ("tap_hi_ratio", "tap_lo_ratio", "g_sub_pu_us", "g_sub_pd_us", "e_ratio_pu_pct", "e_ratio_pd_pct",
-          "v_os_a_mv", "v_os_b_mv", "a_a_mv_per_v", "a_b_mv_per_v")
+          "v_os_a_mv", "v_os_b_mv", "a_a_mv_per_v", "a_b_mv_per_v", "g_sub_pu_bias_pct_per_v",
+          "g_sub_pu_bias_pct_per_v2", "g_sub_pd_bias_pct_per_v", "g_sub_pd_bias_pct_per_v2")
 
-# The threshold ramp of model_fit reads each threshold to one ramp step, so a_a and a_b are
-# known only to one step of ramp over supply step.
-A_QUANTUM = 2 * blocks.RAMP_SPAN / blocks.RAMP_CYCLES / abs(blocks.SUPPLY_STEP)
+# The bisection of model_fit brackets each threshold within its last step, so a_a and a_b are
+# known to two brackets over the supply step.
+A_QUANTUM = 2 * blocks.search_resolution() / abs(blocks.SUPPLY_STEP)
 
 
 class SweepError(Exception):
@@ -80,7 +81,7 @@ def run_fit(config, corner, out):
 
 
 def supply_terms(fitted):
-    """The fitted supply term, and the bounds of its ramp step when the fit resolves it to one step or none."""
+    """The fitted supply term, and the bounds of its resolution when the fit resolves it to one step or none."""
     steps = round(abs(fitted) / A_QUANTUM)
     if steps > 1:
         return [("fit", fitted)]
@@ -221,7 +222,7 @@ def describe_terms(name, terms):
     if len(terms) == 1:
         return f"{name} {fitted:.2f} mV/V"
     bounds = " and ".join(f"{value * 1e3:.2f}" for _, value in terms[1:])
-    return f"{name} {fitted:.2f} mV/V, resolved to one ramp step of {A_QUANTUM * 1e3:.1f} mV/V, bounds {bounds} also run"
+    return f"{name} {fitted:.2f} mV/V, resolved to {A_QUANTUM * 1e3:.3f} mV/V, bounds {bounds} also run"
 
 
 def corner_table(corner, sweep):
@@ -239,7 +240,8 @@ def corner_table(corner, sweep):
 
 
 def quotable(corner, summary):
-    verdict = "a miss against the 1 LSB ripple limit" if summary["miss"] else "within the 1 LSB ripple limit"
+    common_miss = max(summary["shift_pu"], summary["shift_pd"]) > RIPPLE_LIMIT_LSB
+    verdict = "a miss against the 1 LSB ripple limit" if common_miss else "within the 1 LSB ripple limit"
     step = STROBE_STEP * 1e3
     grid = summary.get("grid")
     grid_text = ""
@@ -247,7 +249,8 @@ def quotable(corner, summary):
         grid_text = (f"With each tap on its own over one LSB ({grid['points']} by {grid['points']} positions, fitted "
                      f"terms), the largest shift is {grid['worst_pu']} LSB (pull-up) and {grid['worst_pd']} LSB "
                      f"(pull-down), and a code moves by more than 1 LSB at {grid['share_pu']:.2e} (pull-up) and "
-                     f"{grid['share_pd']:.2e} (pull-down) of the positions. ")
+                     f"{grid['share_pd']:.2e} (pull-down) of the positions"
+                     f"{', a miss' if max(grid['worst_pu'], grid['worst_pd']) > RIPPLE_LIMIT_LSB else ''}. ")
     return (f"{corner}: with a VDD step of +{step:.0f} mV or -{step:.0f} mV at every strobe, and both divider taps "
             f"moved together across one LSB of the replica node in tenths of an LSB, the model's largest code shift "
             f"is {summary['shift_pu']} LSB in the pull-up and {summary['shift_pd']} LSB in the pull-down ({verdict}). "

@@ -2,14 +2,14 @@
 
 .param vdd=1.8 vddio=3.3
 .param centre_hi={0.5045*vddio} centre_lo={0.4955*vddio}
-.param span=10m small=2m large=200m
-.param ramp_cycles=40 period=100n step=2n edge=0.5n
+.param span=16m small=2m large=200m
+.param search_cycles=16 period=100n step=2n edge=0.5n
 
-* Cycle plan: enables on at cycle 1, pair A ramp from cycle 4, pair A cases,
-* phase switch, pair B cases, pair B ramp
-.param ramp_a={4*period} cases_a={(4+ramp_cycles)*period}
+* Cycle plan: enables on at cycle 1, pair A search from cycle 4, pair A cases,
+* phase switch, pair B cases, pair B search
+.param ramp_a={4*period} cases_a={(4+search_cycles)*period}
 .param switch={cases_a+12*period} ramp_b={switch+13*period}
-.param stop={ramp_b+ramp_cycles*period}
+.param stop={ramp_b+search_cycles*period}
 
 * Supplies
 vvdd vdd 0 {vdd}
@@ -38,10 +38,28 @@ ven_div_hb en_div_hb_source 0 pwl(0 {vddio} {period+2n} {vddio} {period+2.5n} 0)
 ren_div_h en_div_h_source en_div_h 1k
 ren_div_hb en_div_hb_source en_div_hb 1k
 
+* Bisection about each tap
+* After every strobe of a search a charge pulse steps its integrator towards the threshold, by
+* half the step before, so the trial converges to within 1 uV of the threshold over 16 strobes.
+* The pulse's weight halves every period through the exponential.
+.param search_first_a={ramp_a+period+1n} search_first_b={ramp_b+period+1n}
+.param search_current={1p*span/2/(0.9n*0.996540)}
+vsearch_pulse search_pulse 0 pulse(0 1 {search_first_a} 0.1n 0.1n 0.8n {period})
+vwindow_a window_a 0 pwl(0 0 {ramp_a+step} 0 {ramp_a+step+edge} 1 {cases_a+step} 1 {cases_a+step+edge} 0)
+vwindow_b window_b 0 pwl(0 0 {ramp_b+step} 0 {ramp_b+step+edge} 1)
+bsearch_a 0 trial_a i={search_current}*v(window_a)*v(search_pulse)
++ *exp(-0.693147181*(time-{search_first_a})/{period})*(1-2*v(cmp)/v(vdd))
+bsearch_b 0 trial_b i={search_current}*v(window_b)*v(search_pulse)
++ *exp(-0.693147181*(time-{search_first_b})/{period})*(1-2*v(cmp)/v(vdd))
+ctrial_a trial_a 0 1p
+ctrial_b trial_b 0 1p
+rtrial_a trial_a 0 1e12
+rtrial_b trial_b 0 1e12
+
 * ZQ node: Thevenin of RPU1 against the 200 ohm board resistor
-* Off until cycle 1, ramp, then large and small steps two nanoseconds after each rising edge.
-vzq zq_source 0 pwl(0 0 {period+step} 0 {period+step+edge} {centre_hi-span}
-+ {ramp_a+step} {centre_hi-span} {cases_a+step} {centre_hi+span}
+* Off until cycle 1, the search, then large and small steps two nanoseconds after each rising edge.
+vzq zq_base 0 pwl(0 0 {period+step} 0 {period+step+edge} {centre_hi}
++ {cases_a+step} {centre_hi}
 + {cases_a+step+edge} {centre_hi-large} {cases_a+1*period+step} {centre_hi-large}
 + {cases_a+1*period+step+edge} {centre_hi+small} {cases_a+2*period+step} {centre_hi+small}
 + {cases_a+2*period+step+edge} {centre_hi+large} {cases_a+3*period+step} {centre_hi+large}
@@ -51,13 +69,14 @@ vzq zq_source 0 pwl(0 0 {period+step} 0 {period+step+edge} {centre_hi-span}
 + {cases_a+8*period+step+edge} {centre_hi+large} {cases_a+11*period+step} {centre_hi+large}
 + {cases_a+11*period+step+edge} {centre_hi-small} {switch+step} {centre_hi-small}
 + {switch+step+edge} 0)
+bzq zq_source 0 v=v(zq_base)+v(trial_a)*v(window_a)
 rzq zq_source zq 100
 czq zq 0 2p
 xwire_zq zq 0 wireload length=394 vias=43
 
 * Replica midpoint: Thevenin of RPU2 against RPD
 * Near VSSA while RPU2 and RPD are off, then the first pair B case at the phase switch.
-vmid mid_source 0 pwl(0 0 {switch+step} 0
+vmid mid_base 0 pwl(0 0 {switch+step} 0
 + {switch+step+edge} {centre_lo+small} {switch+1*period+step} {centre_lo+small}
 + {switch+1*period+step+edge} {centre_lo-large} {switch+2*period+step} {centre_lo-large}
 + {switch+2*period+step+edge} {centre_lo+small} {switch+3*period+step} {centre_lo+small}
@@ -67,11 +86,12 @@ vmid mid_source 0 pwl(0 0 {switch+step} 0
 + {switch+8*period+step+edge} {centre_lo+small} {switch+9*period+step} {centre_lo+small}
 + {switch+9*period+step+edge} {centre_lo+large} {switch+12*period+step} {centre_lo+large}
 + {switch+12*period+step+edge} {centre_lo-small} {ramp_b+step} {centre_lo-small}
-+ {ramp_b+step+edge} {centre_lo-span} {stop+step} {centre_lo+span})
++ {ramp_b+step+edge} {centre_lo})
+bmid mid_source 0 v=v(mid_base)+v(trial_b)*v(window_b)
 rmid mid_source mid 100
 xwire_mid mid 0 wireload length=587 vias=86
 
-* Case marks for the figures: 1 ramp, 2 expect high, 3 expect low
+* Case marks for the figures: 1 search, 2 expect high, 3 expect low
 vmark mark 0 pwl(0 0 {ramp_a+step} 0 {ramp_a+step+edge} 1
 + {cases_a+step} 1 {cases_a+step+edge} 0
 + {cases_a+1*period+step} 0 {cases_a+1*period+step+edge} 2
@@ -126,10 +146,10 @@ alterparam centre_hi = $&settled_hi
 alterparam centre_lo = $&settled_lo
 reset
 
-* Run ramps and cases about them
+* Run the searches and the cases about the taps
 * The stop time is the parameter stop plus 10 ns, so the last decision is read.
-echo "comparator: ramps and recovery cases"
-tran 0.5n 10.91u
+echo "comparator: searches and recovery cases"
+tran 0.5n 6.11u
 wrdata comparator.txt v(strobe) v(cmp) v(zq) v(tap_hi) v(mid) v(tap_lo) v(en_a) v(en_b) v(mark)
 echo "comparator: done"
 .endc

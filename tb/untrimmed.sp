@@ -30,12 +30,12 @@ xls_pd3 0 pd3 pd3_b vssd vdd vddio vssd ls_static
 * Pre-driver
 xls_data din data datab vssd vdd vddio vssd ls_data
 xbbm data datab drive up dnb vddio vssd bbm
-xdrv_base up dnb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
-xdrv_b0 up dnb pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1
-xdrv_b1 up dnb pu1 pd1_b gp1 gn1 vddio vssd leg_driver weight=2
-xdrv_b2 up dnb pu2 pd2_b gp2 gn2 vddio vssd leg_driver weight=4
-xdrv_b3 up dnb pu3 pd3_b gp3 gn3 vddio vssd leg_driver weight=8
-xdrv_b4 up dnb pu4 pd4_b gp4 gn4 vddio vssd leg_driver weight=16
+xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
+xdrv_b0 up dnb vddio vssd vssd vddio pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1
+xdrv_b1 up dnb vddio vssd vssd vddio pu1 pd1_b gp1 gn1 vddio vssd leg_driver weight=2
+xdrv_b2 up dnb vddio vssd vssd vddio pu2 pd2_b gp2 gn2 vddio vssd leg_driver weight=4
+xdrv_b3 up dnb vddio vssd vssd vddio pu3 pd3_b gp3 gn3 vddio vssd leg_driver weight=8
+xdrv_b4 up dnb vddio vssd vssd vddio pu4 pd4_b gp4 gn4 vddio vssd leg_driver weight=16
 
 * Legs, replicas off and midpoint clamped
 xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4

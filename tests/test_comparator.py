@@ -10,18 +10,41 @@ PERIOD = 100e-9
 STEP = 1e-9
 TAP_HI = 1.66
 TAP_LO = 1.63
-RAMP_CYCLES = 40
-SPAN = 10e-3
+SEARCH_CYCLES = 16
+SPAN = 16e-3
 CASES = [(-0.2, 0), (0.002, 2), (0.2, 0), (-0.002, 3), (-0.2, 0), (-0.2, 0), (0.002, 2), (0.2, 0), (-0.002, 3)]
 
 
 def schedule():
-    """Cycles as (pair, input, mark): a ramp and the cases for pair A, then the same for pair B."""
+    """Cycles as (pair, input, mark): a search and the cases for pair A, then the same for pair B.
+
+    The input of a search cycle is None, because it follows the decisions before it.
+    """
     cycles = [("a", -SPAN, 0)] * 3
     for pair in ("a", "b"):
-        cycles += [(pair, -SPAN + 2 * SPAN * (index + 0.5) / RAMP_CYCLES, 1) for index in range(RAMP_CYCLES)]
+        cycles += [(pair, None, 1)] * SEARCH_CYCLES
         cycles += [(pair, value, mark) for value, mark in CASES]
     return cycles
+
+
+def search_inputs(cycles, decide):
+    """Inputs and decisions of every cycle, with each search bisecting towards the threshold as the deck does."""
+    inputs, decisions, previous = [], [], False
+    trial, step, searching = 0.0, SPAN / 2, None
+    for pair, value, mark in cycles:
+        if value is None:
+            if searching != pair:
+                trial, step, searching = 0.0, SPAN / 2, pair
+            value = trial
+        else:
+            searching = None
+        previous = decide(pair, value, previous)
+        if searching:
+            trial += -step if previous else step
+            step /= 2
+        inputs.append(value)
+        decisions.append(previous)
+    return inputs, decisions
 
 
 def edge(t, at, before, after, ramp=0.5e-9):
@@ -39,10 +62,8 @@ def bench_trace(decide, cycles=None):
     2 ns later, the strobe falls at mid-cycle and the decision settles 1 ns after the fall.
     """
     cycles = schedule() if cycles is None else cycles
-    decisions, previous = [], False
-    for pair, value, _ in cycles:
-        previous = decide(pair, value, previous)
-        decisions.append(previous)
+    inputs, decisions = search_inputs(cycles, decide)
+    cycles = [(pair, value, mark) for (pair, _, mark), value in zip(cycles, inputs)]
 
     columns = {name: [] for name in ("time", "v(strobe)", "v(cmp)", "v(zq)", "v(tap_hi)", "v(mid)", "v(tap_lo)",
                                      "v(en_a)", "v(en_b)", "v(mark)")}
@@ -87,11 +108,11 @@ def measure(trace):
 
 
 def test_offsets_known_answer():
-    print("comparator: thresholds of +1.5 and -0.7 mV")
-    figures = measure(bench_trace(ideal(1.5e-3, -0.7e-3)))
-    assert figures["offset_a_mv"] == pytest.approx(1.5, abs=0.25)
-    assert figures["offset_b_mv"] == pytest.approx(-0.7, abs=0.25)
-    assert figures["offset_mv"] == pytest.approx(1.5, abs=0.25)
+    print("comparator: thresholds of +1.5432 and -0.7071 mV")
+    figures = measure(bench_trace(ideal(1.5432e-3, -0.7071e-3)))
+    assert figures["offset_a_mv"] == pytest.approx(1.5432, abs=0.002)
+    assert figures["offset_b_mv"] == pytest.approx(-0.7071, abs=0.002)
+    assert figures["offset_mv"] == pytest.approx(1.5432, abs=0.002)
     assert figures["recovery_errors"] == 0
     assert figures["recovery_cases_a"] == 4 and figures["recovery_cases_b"] == 4
 
@@ -100,7 +121,19 @@ def test_offsets_known_answer():
 def test_offset_worst_in_both_orders(offset_a, offset_b):
     print(f"comparator: worst of {offset_a * 1e3:+.1f} and {offset_b * 1e3:+.1f} mV")
     figures = measure(bench_trace(ideal(offset_a, offset_b)))
-    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.25)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.002)
+
+
+def test_search_reaches_a_microvolt():
+    print("comparator: bisection brackets a threshold of -11.1234 mV within 1 uV")
+    inputs, decisions = search_inputs(schedule(), ideal(-11.1234e-3, 0.0))
+    points = [(value, decision) for (pair, _, mark), value, decision in zip(schedule(), inputs, decisions)
+              if pair == "a" and mark == 1]
+    assert len(points) == SEARCH_CYCLES
+    below = max(value for value, decision in points if not decision)
+    above = min(value for value, decision in points if decision)
+    assert 0 < above - below <= 1e-6
+    assert comparator.threshold(points) == pytest.approx(-11.1234e-3, abs=1e-6)
 
 
 def test_recovery_counts_memory_of_one_pair():
@@ -126,7 +159,7 @@ def test_recovery_reads_the_settled_decision():
     assert [round(record["input"] * 1e3, 3) for record in cases] == [2.0, -2.0, 2.0, -2.0] * 2
 
 
-def test_reversed_ramp_fails():
+def test_reversed_pair_fails():
     print("comparator: a pair that decides the wrong way round")
     trace = bench_trace(lambda pair, value, previous: value < 0 if pair == "b" else value > 0)
     records = comparator.decisions(trace)
@@ -135,10 +168,12 @@ def test_reversed_ramp_fails():
     assert comparator.recovery(records)["recovery_errors_b"] == 4
 
 
-def test_ramp_without_flip_fails():
-    print("comparator: threshold beyond the ramp")
+def test_search_without_flip_fails():
+    print("comparator: threshold beyond the reach of the search")
     with pytest.raises(WaveformError, match="never flips"):
         measure(bench_trace(ideal(20e-3, 0.0)))
+    with pytest.raises(WaveformError, match="never flips"):
+        measure(bench_trace(ideal(0.0, -17e-3)))
 
 
 def test_too_few_cases_fail():
@@ -178,7 +213,7 @@ def test_main_prints_figures(tmp_path, capsys):
         " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     assert comparator.main(["comparator", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["offset_mv"]) == pytest.approx(0.5, abs=0.25)
+    assert float(printed["offset_mv"]) == pytest.approx(0.5, abs=0.002)
     assert printed["recovery_errors"] == "0"
 
 
@@ -193,3 +228,16 @@ def test_main_keeps_recovery_without_offset(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert "offset_mv" not in printed and "offset_b_mv" not in printed
     assert printed["recovery_errors"] == "4"
+
+
+def test_short_search_fails():
+    print("comparator: a search of 8 strobes")
+    points = [(value * 1e-3, value > 0.3) for value in (0.0, 8.0, 4.0, 2.0, 1.0, 0.5, 0.25, 0.375)]
+    with pytest.raises(WaveformError, match="too short"):
+        comparator.threshold(points)
+
+
+def test_stuck_search_fails():
+    print("comparator: a search whose trial never moves")
+    with pytest.raises(WaveformError, match="never flips"):
+        comparator.threshold([(0.0, False)] * 16)

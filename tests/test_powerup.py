@@ -1,5 +1,8 @@
 """Known-answer, ordering and bad-input tests of the power-up figures."""
 
+import math
+from pathlib import Path
+
 import pytest
 
 from zqpad import powerup
@@ -143,14 +146,36 @@ def test_shifter_missing_last_edge_fails(tmp_path):
 
 GATES_UP = ["v(xdut.gp_base)"] + [f"v(xdut.gp{bit})" for bit in range(5)]
 GATES_DOWN = ["v(xdut.gn_base)"] + [f"v(xdut.gn{bit})" for bit in range(5)]
+VDDIO_POINTS = [(0, 0), (10e-6, VDDIO), (40e-6, VDDIO), (46e-6, 0), (62e-6, 0), (72e-6, VDDIO)]
+PAD_CAP = 5.5e-12
+SWITCH_AT = 32.2e-6
+
+
+def slope(points, when, after):
+    """Slope of a PWL at one time, on the later segment at a corner when after is set."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 < when < t1 or (after and when == t0) or (not after and when == t1):
+            return (v1 - v0) / (t1 - t0)
+    return 0.0
 
 
 def powerup_columns(done_edge=18, release_after_loss=200e-9, novdd_ua=0.3, pad_spike_ua=0.0,
-                    late_spike_ua=0.0, drive_low=False):
-    """The run of tb/powerup.sp with known figures; VDD falls through 1.0 V at 36.444 us."""
+                    late_spike_ua=0.0, drive_low=False, pad_cap=0.0, vddio_cap=0.0, leak_ohm=None, step_mv=0.0):
+    """The run of tb/powerup.sp with known figures; VDD falls through 1.0 V at 36.444 us.
+
+    The pad follows VDDIO/2 and carries the current of pad_cap to ground, of vddio_cap to VDDIO and of leak_ohm
+    to ground, and step_mv decays on it with 5 ns from 10 ns after the midpoint starts to rise."""
+    # Sample every 10 ns, twice at each VDDIO corner, so that a stepped current integrates exactly
     step = 10e-9
-    time = [index * step for index in range(int(round(80e-6 / step)) + 1)]
-    vddio = pwl(time, [(0, 0), (10e-6, VDDIO), (40e-6, VDDIO), (46e-6, 0), (62e-6, 0), (72e-6, VDDIO)])
+    time = sorted([round(index * step, 12) for index in range(int(round(80e-6 / step)) + 1)] +
+                  [when for when, _ in VDDIO_POINTS[1:]])
+    later = [index == 0 or time[index - 1] == time[index] or index + 1 == len(time) or time[index + 1] != time[index]
+             for index in range(len(time))]
+    vddio = pwl(time, VDDIO_POINTS)
+    pad_slope = [slope(VDDIO_POINTS, t, after) / 2 for t, after in zip(time, later)]
+    bump = [step_mv * 1e-3 * math.exp(-(t - SWITCH_AT - 10e-9) / 5e-9) if t >= SWITCH_AT + 10e-9 else 0.0
+            for t in time]
+    pad = [v / 2 + extra for v, extra in zip(vddio, bump)]
     vdd = pwl(time, [(0, 0), (20e-6, 0), (30e-6, VDD), (36e-6, VDD), (37e-6, 0), (50e-6, 0), (60e-6, VDD)])
 
     clock = [(0, 0.0)]
@@ -175,7 +200,11 @@ def powerup_columns(done_edge=18, release_after_loss=200e-9, novdd_ua=0.3, pad_s
         "i(vvddio)": [-novdd_ua * 1e-6 if 12e-6 <= t <= 20e-6 else -5e-3 for t in time],
         "i(vpad_sense)": [(1.6e-3 if driven(t) else 0.1e-6)
                           + (pad_spike_ua * 1e-6 if 25e-6 <= t <= 25.05e-6 else 0.0)
-                          + (late_spike_ua * 1e-6 if 65e-6 <= t <= 65.05e-6 else 0.0) for t in time],
+                          + (late_spike_ua * 1e-6 if 65e-6 <= t <= 65.05e-6 else 0.0)
+                          - pad_cap * rate + vddio_cap * rate - (v / leak_ohm if leak_ohm else 0.0)
+                          for t, rate, v in zip(time, pad_slope, pad)],
+        "v(pad)": pad,
+        "v(xdut.mid)": pwl(time, [(SWITCH_AT, 0), (SWITCH_AT + 20e-9, VDDIO / 2), (40e-6, VDDIO / 2), (46e-6, 0)]),
     }
     for name in GATES_UP:
         columns[name] = [0.0 if driven(t) and not drive_low else v for t, v in zip(time, vddio)]
@@ -184,8 +213,17 @@ def powerup_columns(done_edge=18, release_after_loss=200e-9, novdd_ua=0.3, pad_s
     return columns
 
 
-def powerup_figures(tmp_path, **options):
+def write_ac(folder, capacitance=PAD_CAP, conductance=1e-10, frequency=1e5, vddio_cap=0.0):
+    (folder / "powerup_ac_vddio.txt").write_text(f" frequency pad_cap_vddio\n {frequency:.10e} {vddio_cap:.10e}\n")
+    path = folder / "powerup_ac.txt"
+    path.write_text(" frequency pad_cap pad_conductance\n"
+                    f" {frequency:.10e} {capacitance:.10e} {conductance:.10e}\n")
+    return path
+
+
+def powerup_figures(tmp_path, ac_cap=PAD_CAP, ac_vddio_cap=0.0, **options):
     write_table(tmp_path / "powerup.txt", powerup_columns(**options))
+    write_ac(tmp_path, ac_cap, vddio_cap=ac_vddio_cap)
     return powerup.powerup(tmp_path)
 
 
@@ -234,11 +272,13 @@ def test_missing_gate_fails(tmp_path):
     for name in GATES_DOWN:
         del columns[name]
     write_table(tmp_path / "powerup.txt", columns)
+    write_ac(tmp_path)
     with pytest.raises(WaveformError):
         powerup.powerup(tmp_path)
 
 
 def test_missing_powerup_file_fails(tmp_path):
+    write_ac(tmp_path)
     with pytest.raises(WaveformError):
         powerup.powerup(tmp_path)
 
@@ -363,10 +403,209 @@ def test_ramp_without_second_ramp_fails(tmp_path):
         powerup.por_ramp(tmp_path)
 
 
-def test_ramp_garbled_line_fails(tmp_path):
-    path = write_table(tmp_path / "por_ramp.txt", ramp_columns())
+def garble(path, index):
+    """Spoil one number of a written table."""
     lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
+    lines[index] = lines[index].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_ramp_garbled_line_fails(tmp_path):
+    garble(write_table(tmp_path / "por_ramp.txt", ramp_columns()), 100)
     with pytest.raises(WaveformError):
         powerup.por_ramp(tmp_path)
+
+
+# Pad conduction less the pad capacitance
+
+def test_capacitor_alone_conducts_nothing(tmp_path):
+    figures = powerup_figures(tmp_path, novdd_ua=0.3, pad_cap=PAD_CAP)
+    assert figures["pad_cap_pf"] == pytest.approx(5.5, rel=1e-6)
+    assert figures["pad_leak_ua"] == pytest.approx(0.1 + PAD_CAP * VDDIO / 2 / 6e-6 * 1e6, rel=0.01)
+    assert figures["conduction_ua"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_resistor_across_the_capacitor_gives_its_current(tmp_path):
+    # Check against the resistor's current less the 0.1 uA that the pad sources
+    figures = powerup_figures(tmp_path, pad_cap=PAD_CAP, leak_ohm=2.2e6)
+    assert figures["conduction_ua"] == pytest.approx(VDDIO / 2 / 2.2e6 * 1e6 - 0.1, rel=1e-3)
+
+
+def test_capacitance_to_vddio_is_given_back(tmp_path):
+    figures = powerup_figures(tmp_path, pad_cap=4.0e-12, vddio_cap=1.0e-12, ac_cap=5.0e-12, ac_vddio_cap=1.0e-12)
+    assert figures["pad_cap_vddio_pf"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["conduction_split_ua"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["conduction_ua"] == pytest.approx(2 * 1.0e-12 * VDDIO / 2 / 6e-6 * 1e6 - 0.1, rel=0.01)
+
+
+def test_capacitance_to_vddio_with_a_resistor(tmp_path):
+    figures = powerup_figures(tmp_path, pad_cap=4.0e-12, vddio_cap=1.0e-12, ac_cap=5.0e-12, ac_vddio_cap=1.0e-12,
+                              leak_ohm=2.2e6)
+    assert figures["conduction_split_ua"] == pytest.approx(VDDIO / 2 / 2.2e6 * 1e6 - 0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency pad_cap_vddio\n 1e5 1x-12\n",
+    " frequency pad_cap_vddio\n 1e5 nan\n",
+    " frequency pad_cap_vddio\n 1e5 -1e-12\n",
+    " frequency pad_cap_vddio\n 1e5 6e-12\n",
+    " frequency pad_cap_vddio\n 0 1e-12\n",
+    " frequency pad_cap\n 1e5 1e-12\n",
+])
+def test_bad_vddio_capacitance_fails(tmp_path, text):
+    (tmp_path / "powerup_ac_vddio.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        powerup.vddio_capacitance(tmp_path, 5.5e-12)
+
+
+def test_missing_vddio_capacitance_fails(tmp_path):
+    write_table(tmp_path / "powerup.txt", powerup_columns())
+    write_ac(tmp_path)
+    (tmp_path / "powerup_ac_vddio.txt").unlink()
+    with pytest.raises(WaveformError):
+        powerup.powerup(tmp_path)
+
+
+def test_capacitance_off_by_two_is_seen(tmp_path):
+    figures = powerup_figures(tmp_path, pad_cap=PAD_CAP, ac_cap=PAD_CAP / 2)
+    assert figures["conduction_ua"] == pytest.approx(0.1 + PAD_CAP / 2 * VDDIO / 2 / 6e-6 * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(2.0, 3.0), (3.0, 2.0)])
+def test_conduction_takes_the_larger_window(tmp_path, early, late):
+    figures = powerup_figures(tmp_path, pad_cap=PAD_CAP, pad_spike_ua=early, late_spike_ua=late)
+    assert figures["conduction_ua"] == pytest.approx(0.1 + 3.0 * 60e-9 / 100e-9, rel=0.01)
+
+
+def test_conduction_over_unequal_windows():
+    time = [index * 10e-9 for index in range(201)]
+    current = [(1e-6 if 200e-9 <= t <= 250e-9 else 0.0) + (-2e-6 if 1500e-9 <= t <= 1520e-9 else 0.0) for t in time]
+    voltage = [0.0] * len(time)
+    windows = ((0.0, 1e-6), (1e-6, 2e-6))
+    for order in (windows, windows[::-1]):
+        largest = max(powerup.largest_conduction(time, current, voltage, 1e-12, 100e-9, window) for window in order)
+        assert largest == pytest.approx(1e-6 * 60e-9 / 100e-9, rel=1e-6)
+
+
+def test_conduction_sign_of_capacitor_current():
+    time = [index * 10e-9 for index in range(101)]
+    voltage = [1e5 * t for t in time]
+    charging = [1e-12 * 1e5] * len(time)
+    assert powerup.largest_conduction(time, charging, voltage, 1e-12, 100e-9, (0, 1e-6)) == pytest.approx(0, abs=1e-15)
+    assert powerup.largest_conduction(time, [-value for value in charging], voltage, 1e-12, 100e-9,
+                                      (0, 1e-6)) == pytest.approx(2e-7, rel=1e-6)
+
+
+def test_missing_ac_file_fails(tmp_path):
+    write_table(tmp_path / "powerup.txt", powerup_columns())
+    with pytest.raises(WaveformError):
+        powerup.powerup(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency pad_cap pad_conductance\n",
+    " frequency pad_cap pad_conductance\n 1e5 5.5x-12 1e-10\n",
+    " frequency pad_cap pad_conductance\n 1e5 5.5e-12\n",
+    " frequency pad_conductance pad_cap\n 1e5 5.5e-12 1e-10\n",
+    " frequency pad_cap pad_conductance\n 1e5 5.5e-12 1e-10\n 2e5 5.5e-12 1e-10\n",
+    " frequency pad_cap pad_conductance\n 0 5.5e-12 1e-10\n",
+])
+def test_garbled_ac_file_fails(tmp_path, text):
+    (tmp_path / "powerup_ac.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        powerup.pad_capacitance(tmp_path)
+
+
+@pytest.mark.parametrize("capacitance", [-5.5e-12, 0.0, float("nan"), float("inf")])
+def test_bad_capacitance_fails(tmp_path, capacitance):
+    write_table(tmp_path / "powerup.txt", powerup_columns())
+    write_ac(tmp_path, capacitance)
+    with pytest.raises(WaveformError):
+        powerup.powerup(tmp_path)
+
+
+@pytest.mark.parametrize("conductance", [1e-3, -1e-3, float("nan")])
+def test_capacitance_with_a_leg_on_fails(tmp_path, conductance):
+    write_ac(tmp_path, conductance=conductance)
+    with pytest.raises(WaveformError):
+        powerup.pad_capacitance(tmp_path)
+
+
+def test_garbled_powerup_file_fails(tmp_path):
+    garble(write_table(tmp_path / "powerup.txt", powerup_columns()), 200)
+    write_ac(tmp_path)
+    with pytest.raises(WaveformError):
+        powerup.powerup(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(pad)", "v(xdut.mid)"])
+def test_missing_pad_or_midpoint_fails(tmp_path, name):
+    columns = powerup_columns()
+    del columns[name]
+    write_table(tmp_path / "powerup.txt", columns)
+    write_ac(tmp_path)
+    with pytest.raises(WaveformError):
+        powerup.powerup(tmp_path)
+
+
+# Coupled step at the replica switch-over
+
+@pytest.mark.parametrize("step_mv", [3.0, -3.0, 6.0])
+def test_switch_step_known(tmp_path, step_mv):
+    assert powerup_figures(tmp_path, step_mv=step_mv)["switch_step_mv"] == pytest.approx(abs(step_mv), rel=0.01)
+
+
+def test_quiet_switch_over(tmp_path):
+    assert powerup_figures(tmp_path)["switch_step_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_midpoint_that_never_rises_prints_no_step(tmp_path):
+    columns = powerup_columns(step_mv=3.0)
+    columns["v(xdut.mid)"] = [0.0] * len(columns["time"])
+    write_table(tmp_path / "powerup.txt", columns)
+    write_ac(tmp_path)
+    assert "switch_step_mv" not in powerup.powerup(tmp_path)
+
+
+# AC branch of the bench's own deck
+
+ROOT = Path(__file__).resolve().parent.parent
+AC_CIRCUIT = """* pad capacitance check
+vvddio vddio 0 dc 3.3 pwl(0 0 10u 3.3)
+vbus bus_supply 0 dc 3.3 pwl(0 0 10u 3.3)
+rbus_top bus_supply bus_mid 2k
+rbus_bottom bus_mid 0 2k
+vpad_sense pad bus_mid 0 ac 1
+cpad pad 0 4.5p
+cio pad vddio 1p
+rpad pad 0 10meg
+"""
+
+
+def ac_deck():
+    """The control section of tb/powerup.sp on a pad of 4.5 pF to ground and 1 pF to VDDIO."""
+    deck = (ROOT / "tb" / "powerup.sp").read_text()
+    return AC_CIRCUIT + deck[deck.index(".control"):deck.index(".endc")] + ".endc\n.end\n"
+
+
+def test_pad_ac_runs_the_branch_of_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text(ac_deck())
+    powerup.run_pad_ac(tmp_path)
+    assert powerup.pad_capacitance(tmp_path) == pytest.approx(5.5e-12, rel=1e-6)
+    assert powerup.vddio_capacitance(tmp_path, 5.5e-12) == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_pad_ac_without_its_branch_leaves_no_stale_result(tmp_path):
+    (tmp_path / "run.sp").write_text(ac_deck().replace("$?pad_ac", "$?other"))
+    write_ac(tmp_path)
+    with pytest.raises(WaveformError):
+        powerup.run_pad_ac(tmp_path)
+        powerup.pad_capacitance(tmp_path)
+    assert not (tmp_path / "powerup_ac.txt").exists()
+
+
+def test_pad_ac_without_a_deck_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        powerup.run_pad_ac(tmp_path)

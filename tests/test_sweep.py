@@ -160,12 +160,13 @@ def test_worst_shift_without_runs_fails():
 # ---------------------------------------------------------------- supply terms
 
 def test_supply_terms_resolved_to_one_step_run_their_bounds():
-    assert sweep.A_QUANTUM == pytest.approx(8e-3, rel=1e-12)
-    terms = sweep.supply_terms(-8.016e-3)
+    # Two brackets of the bisection (2 x 1.953 uV) over the 100 mV step
+    assert sweep.A_QUANTUM == pytest.approx(3.90625e-5, rel=1e-12)
+    terms = sweep.supply_terms(-0.04e-3)
     assert [kind for kind, _ in terms] == ["fit", "bound", "bound"]
-    assert [value for _, value in terms] == pytest.approx([-8.016e-3, -16.016e-3, -0.016e-3], abs=1e-12)
-    assert [value for _, value in sweep.supply_terms(2e-5)] == pytest.approx([2e-5, -7.98e-3, 8.02e-3], abs=1e-12)
-    assert sweep.supply_terms(-24e-3) == [("fit", -24e-3)]
+    assert [value for _, value in terms] == pytest.approx([-0.04e-3, -0.0790625e-3, -0.0009375e-3], abs=1e-12)
+    assert [value for _, value in sweep.supply_terms(2e-6)] == pytest.approx([2e-6, -3.70625e-5, 4.10625e-5], abs=1e-12)
+    assert sweep.supply_terms(-4.006e-3) == [("fit", -4.006e-3)]
 
 
 # ---------------------------------------------------------------- model_fit output
@@ -249,3 +250,21 @@ def test_grid_counts_the_share_of_positions():
     grid = sweep.tap_grid(p, sweep.node_lsb(p, 16, 16), points=3)
     assert grid["worst_pd"] == 2
     assert grid["share_pd"] == pytest.approx(1 / 9)
+
+
+def quotable_summary(shift_pu, shift_pd, grid_pu, grid_pd):
+    grid = {"points": 200, "worst_pu": grid_pu, "worst_pd": grid_pd, "share_pu": 0.0, "share_pd": 2e-4}
+    return {"shift_pu": shift_pu, "shift_pd": shift_pd, "grid": grid, "r_pu": (49.0, 51.0), "r_pd": (48.0, 52.0),
+            "miss": max(shift_pu, shift_pd, grid_pu, grid_pd) > 1}
+
+
+def test_quotable_names_the_grid_miss_and_not_the_common_sweep():
+    text = sweep.quotable("tt", quotable_summary(1, 1, 1, 2))
+    assert "(within the 1 LSB ripple limit)" in text
+    assert "2.00e-04 (pull-down) of the positions, a miss." in text
+
+
+def test_quotable_names_a_common_sweep_miss():
+    text = sweep.quotable("tt", quotable_summary(1, 2, 1, 1))
+    assert "(a miss against the 1 LSB ripple limit)" in text
+    assert "of the positions. " in text and ", a miss." not in text

@@ -170,41 +170,190 @@ def test_shift_needs_every_run():
 
 # Data path
 
-def data_columns(rise_delay, fall_delay, low_level=0.0, high_level=VDDIO):
-    """din toggling at 50 MHz after done; the pad follows with the given delays."""
-    columns = calibration_columns(18, 16, 16, stop=2.2e-6)
-    time = columns["time"]
-    din_edges = [1.95e-6 + n * 10e-9 for n in range(20)]
-    columns["v(din)"] = square(time, din_edges, VDD)
-    pad_edges = [edge + 0.25e-9 + (rise_delay if n % 2 == 0 else fall_delay) - 0.25e-9 for n, edge in enumerate(din_edges)]
-    pad = square(time, pad_edges, 1.0, ramp=0.5e-9)
-    columns["v(pad)"] = [low_level + (high_level - low_level) * value for value in pad]
-    return columns
+DONE = 20e-9
+FAST_EDGES = [40e-9 + n * 10e-9 for n in range(12)]
+OE_FALL, SLEW_RISE, OE_RISE = 158e-9, 162e-9, 166e-9
+SLOW_EDGES = [180e-9 + n * 10e-9 for n in range(12)]
+DATA_STOP = 300e-9
+GATE_RAMP = 1e-9
+GATE_SHARE = bench.GATE_MARGIN / VDDIO
+
+
+def ramps(time, initial, moves):
+    """A signal that moves linearly to each (start, duration, target) in turn."""
+    moves = sorted(moves)
+    values, level, index = [], initial, 0
+    for t in time:
+        while index < len(moves) and t >= moves[index][0] + moves[index][1]:
+            level = moves[index][2]
+            index += 1
+        if index < len(moves) and t > moves[index][0]:
+            start, duration, target = moves[index]
+            values.append(level + (target - level) * (t - start) / duration)
+        else:
+            values.append(level)
+    return values
+
+
+def burst_moves(edges, timing, high=VDDIO, low=0.0):
+    """Pad and base gate moves for one burst; timing holds delay, edge (20-80%) and gate gap, in ns, by sense.
+
+    din crosses its middle 0.25 ns after each edge time, and the delay counts from there.
+    """
+    pad, gate_pu, gate_pd = [], [], []
+    for n, din in enumerate(edges):
+        sense = "rise" if n % 2 == 0 else "fall"
+        delay, edge, gap = (timing[sense][key] * 1e-9 for key in ("delay", "edge", "gap"))
+        span = edge / 0.6
+        pad.append((din + 0.25e-9 + delay - span / 2, span, high if sense == "rise" else low))
+
+        # Turn one half off, then the other on after the gap
+        off_start = din + 0.2e-9
+        off_cross = off_start + (1 - GATE_SHARE) * GATE_RAMP
+        on_start = off_cross + gap - GATE_SHARE * GATE_RAMP
+        if sense == "rise":
+            gate_pd.append((off_start, GATE_RAMP, 0.0))
+            gate_pu.append((on_start, GATE_RAMP, 0.0))
+        else:
+            gate_pu.append((off_start, GATE_RAMP, VDDIO))
+            gate_pd.append((on_start, GATE_RAMP, VDDIO))
+    return pad, gate_pu, gate_pd
+
+
+def timing(rise_delay=2.0, fall_delay=2.0, rise_edge=1.0, fall_edge=1.0, rise_gap=0.5, fall_gap=0.5):
+    return {"rise": {"delay": rise_delay, "edge": rise_edge, "gap": rise_gap},
+            "fall": {"delay": fall_delay, "edge": fall_edge, "gap": fall_gap}}
+
+
+def data_columns(fast=None, slow=None, slew_rise=SLEW_RISE, slow_edges=SLOW_EDGES, low_level=0.0, high_level=VDDIO):
+    """Done at 20 ns, a fast burst, oe low while slew rises, then a slow burst."""
+    fast = fast or timing()
+    slow = slow or timing(3.0, 3.0, 2.5, 2.5, 1.0, 1.0)
+    time = [index * 0.02e-9 for index in range(int(round(DATA_STOP / 0.02e-9)) + 1)]
+    din = [(edge, 0.5e-9, VDD if n % 2 == 0 else 0.0) for edges in (FAST_EDGES, slow_edges) for n, edge in enumerate(edges)]
+    pad_fast, pu_fast, pd_fast = burst_moves(FAST_EDGES, fast, high_level, low_level)
+    pad_slow, pu_slow, pd_slow = burst_moves(slow_edges, slow, high_level, low_level)
+
+    # Both halves off while oe is low, then the pull-down on
+    between_pd = [(OE_FALL, 0.5e-9, 0.0), (OE_RISE, 0.5e-9, VDDIO)]
+    return {
+        "time": time,
+        "v(vdd)": [VDD] * len(time),
+        "v(vddio)": [VDDIO] * len(time),
+        "v(rst_n)": ramps(time, 0.0, [(10e-9, 0.5e-9, VDD)]),
+        "v(done)": ramps(time, 0.0, [(DONE, 0.5e-9, VDD)]),
+        "v(oe)": ramps(time, 0.0, [(30e-9, 0.5e-9, VDD), (OE_FALL, 0.5e-9, 0.0), (OE_RISE, 0.5e-9, VDD)]),
+        "v(slew)": ramps(time, 0.0, [(slew_rise, 0.5e-9, VDD)]),
+        "v(din)": ramps(time, 0.0, din),
+        "v(pad)": ramps(time, low_level, pad_fast + pad_slow),
+        bench.GATE_PU: ramps(time, VDDIO, pu_fast + pu_slow),
+        bench.GATE_PD: ramps(time, VDDIO, pd_fast + between_pd + pd_slow),
+    }
+
+
+def data_figures(tmp_path, **settings):
+    return bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(**settings))))
+
+
+def test_data_known_answers_of_both_bursts(tmp_path):
+    figures = data_figures(tmp_path, fast=timing(2.0, 2.0, 1.0, 1.0, 0.5, 0.5), slow=timing(3.0, 3.0, 2.5, 2.5, 1.0, 1.0))
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["slow_delay_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert figures["slow_duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert figures["swing_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["slow_swing_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["edge_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["slow_edge_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["slow_edge_ratio"] == pytest.approx(2.5, abs=0.02)
+    assert figures["overlap_ns"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_data_delay_is_worse_edge_in_both_orders(tmp_path):
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 3e-9))))
+    figures = data_figures(tmp_path, fast=timing(2.0, 3.0), slow=timing(3.5, 4.5, 2.5, 2.5))
     assert figures["delay_ns"] == pytest.approx(3.0, abs=0.02)
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(3e-9, 2e-9))))
+    assert figures["slow_delay_ns"] == pytest.approx(4.5, abs=0.02)
+    figures = data_figures(tmp_path, fast=timing(3.0, 2.0), slow=timing(4.5, 3.5, 2.5, 2.5))
     assert figures["delay_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["slow_delay_ns"] == pytest.approx(4.5, abs=0.02)
 
 
 def test_data_duty_sign(tmp_path):
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 3e-9))))
+    figures = data_figures(tmp_path, fast=timing(2.0, 3.0), slow=timing(4.0, 3.0, 2.5, 2.5))
     assert figures["duty_pct"] == pytest.approx(55.0, abs=0.2)
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(3e-9, 2e-9))))
+    assert figures["slow_duty_pct"] == pytest.approx(45.0, abs=0.2)
+    figures = data_figures(tmp_path, fast=timing(3.0, 2.0), slow=timing(3.0, 4.0, 2.5, 2.5))
     assert figures["duty_pct"] == pytest.approx(45.0, abs=0.2)
+    assert figures["slow_duty_pct"] == pytest.approx(55.0, abs=0.2)
 
 
 def test_data_swing_takes_smaller_side(tmp_path):
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 2e-9, low_level=0.1 * VDDIO))))
+    figures = data_figures(tmp_path, low_level=0.1 * VDDIO)
     assert figures["swing_pct"] == pytest.approx(90.0, abs=0.1)
-    figures = bench.data_path(read(write_table(tmp_path / "d.txt", data_columns(2e-9, 2e-9, high_level=0.8 * VDDIO))))
-    assert figures["swing_pct"] == pytest.approx(80.0, abs=0.1)
+    assert figures["slow_swing_pct"] == pytest.approx(90.0, abs=0.1)
+    figures = data_figures(tmp_path, high_level=0.85 * VDDIO)
+    assert figures["swing_pct"] == pytest.approx(85.0, abs=0.1)
+    assert figures["slow_swing_pct"] == pytest.approx(85.0, abs=0.1)
+
+
+def test_data_edges_take_the_worse_sense_in_both_orders(tmp_path):
+    # Ratios 3.0 and 2.2 by sense; the larger slow edge is 3.3 ns
+    figures = data_figures(tmp_path, fast=timing(rise_edge=1.0, fall_edge=1.5), slow=timing(4.0, 4.0, 3.0, 3.3))
+    assert figures["edge_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["slow_edge_ns"] == pytest.approx(3.3, abs=0.01)
+    assert figures["slow_edge_ratio"] == pytest.approx(2.2, abs=0.02)
+    figures = data_figures(tmp_path, fast=timing(rise_edge=1.5, fall_edge=1.0), slow=timing(4.0, 4.0, 3.3, 3.0))
+    assert figures["edge_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["slow_edge_ns"] == pytest.approx(3.3, abs=0.01)
+    assert figures["slow_edge_ratio"] == pytest.approx(2.2, abs=0.02)
+
+
+def test_data_overlap_takes_the_smallest_gap_of_both_bursts(tmp_path):
+    figures = data_figures(tmp_path, fast=timing(rise_gap=0.6, fall_gap=0.4), slow=timing(3.0, 3.0, 2.5, 2.5, 1.0, 0.9))
+    assert figures["overlap_ns"] == pytest.approx(0.4, abs=0.01)
+    figures = data_figures(tmp_path, fast=timing(rise_gap=0.6, fall_gap=0.8), slow=timing(3.0, 3.0, 2.5, 2.5, 0.3, 0.9))
+    assert figures["overlap_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_data_overlap_of_a_swapped_gate_edge_is_negative(tmp_path):
+    figures = data_figures(tmp_path, slow=timing(3.0, 3.0, 2.5, 2.5, 1.0, -0.4))
+    assert figures["overlap_ns"] == pytest.approx(-0.4, abs=0.01)
+
+
+def test_data_slew_high_in_the_fast_burst_fails(tmp_path):
+    with pytest.raises(WaveformError, match="fast burst"):
+        data_figures(tmp_path, slew_rise=100e-9)
+    with pytest.raises(WaveformError, match="fast burst"):
+        data_figures(tmp_path, slew_rise=5e-9)
+
+
+def test_data_slew_falling_in_the_slow_burst_fails(tmp_path):
+    columns = data_columns()
+    columns["v(slew)"] = ramps(columns["time"], 0.0, [(SLEW_RISE, 0.5e-9, VDD), (250e-9, 0.5e-9, 0.0)])
+    with pytest.raises(WaveformError, match="slow burst"):
+        bench.data_path(read(write_table(tmp_path / "d.txt", columns)))
+
+
+def test_data_without_slew_rise_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        data_figures(tmp_path, slew_rise=1.0)
+
+
+@pytest.mark.parametrize("name", ["v(oe)", "v(slew)", bench.GATE_PU, bench.GATE_PD])
+def test_data_missing_column_fails(tmp_path, name):
+    columns = data_columns()
+    del columns[name]
+    with pytest.raises(WaveformError):
+        bench.data_path(read(write_table(tmp_path / "d.txt", columns)))
+
+
+def test_data_short_slow_burst_fails(tmp_path):
+    with pytest.raises(WaveformError, match="slow burst"):
+        data_figures(tmp_path, slow_edges=SLOW_EDGES[:6])
 
 
 def test_data_without_done_prints_nothing(tmp_path):
-    columns = data_columns(2e-9, 2e-9)
+    columns = data_columns()
     columns["v(done)"] = [0.0] * len(columns["time"])
     assert bench.data_path(read(write_table(tmp_path / "d.txt", columns))) == {}
 

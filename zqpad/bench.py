@@ -10,6 +10,11 @@ CODE_READ_DELAY = 20e-9
 IDLE_START = 0.5e-6
 IDLE_LENGTH = 0.5e-6
 DATA_PERIODS = 4
+EDGE_LOW = 0.2
+EDGE_HIGH = 0.8
+GATE_MARGIN = 0.8
+GATE_PU = "v(xdut.gp_base)"
+GATE_PD = "v(xdut.gn_base)"
 
 
 def logic_level(trace):
@@ -145,44 +150,124 @@ def ripple(folder):
     return figures
 
 
-def data_path(trace):
-    """Delay, duty cycle and swing over the last periods of the data pattern after done."""
-    done = done_time(trace)
-    if done is None:
-        return {}
+def burst_windows(trace, done):
+    """The fast burst from done to oe falling, and the slow burst from oe rising after slew has risen."""
     level = logic_level(trace)
-    vddio = trace["v(vddio)"]
-    pad_level = 0.5 * vddio[-1]
+    oe_fall = first_after(crossings(trace.time, trace["v(oe)"], level, "fall"), done)
+    if oe_fall is None:
+        raise WaveformError(f"{trace.source}: oe never falls after the fast burst")
+    slew_rises = crossings(trace.time, trace["v(slew)"], level, "rise")
+    if any(done < time < oe_fall for time in slew_rises) or value_at(trace.time, trace["v(slew)"], done) > level:
+        raise WaveformError(f"{trace.source}: slew is high during the fast burst")
+    slew_rise = first_after(slew_rises, oe_fall)
+    if slew_rise is None:
+        raise WaveformError(f"{trace.source}: slew never rises after the fast burst")
+    oe_rise = first_after(crossings(trace.time, trace["v(oe)"], level, "rise"), slew_rise)
+    if oe_rise is None:
+        raise WaveformError(f"{trace.source}: oe never rises again after slew")
+    if first_after(crossings(trace.time, trace["v(slew)"], level, "fall"), slew_rise) is not None:
+        raise WaveformError(f"{trace.source}: slew falls during the slow burst")
+    return (done, oe_fall), (oe_rise, trace.time[-1])
 
-    din_edges = sorted([(time, "rise") for time in crossings(trace.time, trace["v(din)"], level, "rise") if time > done] +
-                       [(time, "fall") for time in crossings(trace.time, trace["v(din)"], level, "fall") if time > done])
-    pad_rises = crossings(trace.time, trace["v(pad)"], pad_level, "rise")
-    pad_falls = crossings(trace.time, trace["v(pad)"], pad_level, "fall")
-    edges = [(time, edge, first_after(pad_rises if edge == "rise" else pad_falls, time)) for time, edge in din_edges]
-    answered = [edge for edge in edges if edge[2] is not None]
+
+def answered_edges(trace, window, name):
+    """(din time, sense, pad time at VDDIO/2, next din time) for the last data periods of one burst."""
+    start, stop = window
+    level = logic_level(trace)
+    din_edges = sorted((time, edge) for edge in ("rise", "fall")
+                       for time in crossings(trace.time, trace["v(din)"], level, edge) if start < time < stop)
+    answered = []
+    for index, (time, edge) in enumerate(din_edges):
+        following = din_edges[index + 1][0] if index + 1 < len(din_edges) else stop
+        pad_level = 0.5 * value_at(trace.time, trace["v(vddio)"], time)
+        pad = [cross for cross in crossings(trace.time, trace["v(pad)"], pad_level, edge) if time < cross < following]
+        if pad:
+            answered.append((time, edge, pad[0], following))
     if len(answered) < 2 * DATA_PERIODS + 1:
-        raise WaveformError(f"{trace.source}: the pad answered {len(answered)} data edges, too few for {DATA_PERIODS} periods")
+        raise WaveformError(f"{trace.source}: the pad answered {len(answered)} data edges of the {name} burst, "
+                            f"too few for {DATA_PERIODS} periods")
+    return answered[-(2 * DATA_PERIODS + 1):]
 
-    last = answered[-(2 * DATA_PERIODS + 1):]
-    delays = [pad - din for din, _, pad in last[:-1]]
+
+def burst_timing(trace, last):
+    """Worse delay, duty cycle furthest from 50% and smaller swing over the answered edges."""
+    delays = [pad - din for din, _, pad, _ in last[:-1]]
 
     duties = []
     for index in range(len(last) - 2):
-        (_, edge, first), (_, _, middle), (_, _, following) = last[index:index + 3]
+        (_, edge, first, _), (_, _, middle, _), (_, _, following, _) = last[index:index + 3]
         if edge == "rise":
             duties.append(100 * (middle - first) / (following - first))
 
     swings = []
-    for (time, edge, _), (next_time, _, _) in zip(last, last[1:]):
+    for (_, edge, _, _), (next_time, _, _, _) in zip(last, last[1:]):
         pad = value_at(trace.time, trace["v(pad)"], next_time)
-        supply = value_at(trace.time, vddio, next_time)
+        supply = value_at(trace.time, trace["v(vddio)"], next_time)
         swings.append(100 * (pad if edge == "rise" else supply - pad) / supply)
 
-    return {
-        "delay_ns": max(delays) * 1e9,
-        "duty_pct": max(duties, key=lambda duty: abs(duty - 50)),
-        "swing_pct": min(swings),
-    }
+    return max(delays) * 1e9, max(duties, key=lambda duty: abs(duty - 50)), min(swings)
+
+
+def first_crossing(trace, name, level, edge, start, stop):
+    found = [time for time in crossings(trace.time, trace[name], level, edge) if start < time < stop]
+    if not found:
+        raise WaveformError(f"{trace.source}: {name} never crosses {level:.3g} V ({edge}) "
+                            f"between {start:.4g} and {stop:.4g} s")
+    return found[0]
+
+
+def edge_times(trace, last):
+    """Mean 20-80% time of the pad for each sense, in ns."""
+    times = {"rise": [], "fall": []}
+    for din, edge, _, following in last[:-1]:
+        supply = value_at(trace.time, trace["v(vddio)"], din)
+        low, high = EDGE_LOW * supply, EDGE_HIGH * supply
+        if edge == "rise":
+            start = first_crossing(trace, "v(pad)", low, "rise", din, following)
+            end = first_crossing(trace, "v(pad)", high, "rise", start, following)
+        else:
+            start = first_crossing(trace, "v(pad)", high, "fall", din, following)
+            end = first_crossing(trace, "v(pad)", low, "fall", start, following)
+        times[edge].append(end - start)
+    return {edge: 1e9 * sum(values) / len(values) for edge, values in times.items()}
+
+
+def gate_gaps(trace, last):
+    """Time from the turning-off half's base gate within GATE_MARGIN of its off rail to the other
+    half's base gate leaving its own off rail by GATE_MARGIN, for each edge, in ns."""
+    gaps = []
+    for din, edge, _, following in last[:-1]:
+        supply = value_at(trace.time, trace["v(vddio)"], din)
+        if edge == "rise":
+            off = first_crossing(trace, GATE_PD, GATE_MARGIN, "fall", din, following)
+            on = first_crossing(trace, GATE_PU, supply - GATE_MARGIN, "fall", din, following)
+        else:
+            off = first_crossing(trace, GATE_PU, supply - GATE_MARGIN, "rise", din, following)
+            on = first_crossing(trace, GATE_PD, GATE_MARGIN, "rise", din, following)
+        gaps.append((on - off) * 1e9)
+    return gaps
+
+
+def data_path(trace):
+    """Timing of the fast burst, then of the slow burst, and the base gates' gap over both."""
+    done = done_time(trace)
+    if done is None:
+        return {}
+    fast_window, slow_window = burst_windows(trace, done)
+    fast = answered_edges(trace, fast_window, "fast")
+    slow = answered_edges(trace, slow_window, "slow")
+
+    figures = dict(zip(("delay_ns", "duty_pct", "swing_pct"), burst_timing(trace, fast)))
+    fast_edges = edge_times(trace, fast)
+    figures["edge_ns"] = max(fast_edges.values())
+
+    slow_figures = burst_timing(trace, slow)
+    figures.update(zip(("slow_delay_ns", "slow_duty_pct", "slow_swing_pct"), slow_figures))
+    slow_edges = edge_times(trace, slow)
+    figures["slow_edge_ns"] = max(slow_edges.values())
+    figures["slow_edge_ratio"] = min(slow_edges[edge] / fast_edges[edge] for edge in ("rise", "fall"))
+    figures["overlap_ns"] = min(gate_gaps(trace, fast) + gate_gaps(trace, slow))
+    return figures
 
 
 def data(folder):

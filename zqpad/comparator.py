@@ -7,9 +7,9 @@ from pathlib import Path
 from .waveform import WaveformError, crossings, read, value_at
 
 LEAD = 1e-9
-MIN_RAMP = 10
+MIN_SEARCH = 10
 MIN_CASES = 4
-RAMP, EXPECT_HIGH, EXPECT_LOW = 1, 2, 3
+SEARCH, EXPECT_HIGH, EXPECT_LOW = 1, 2, 3
 PAIRS = {"a": ("v(en_a)", "v(zq)", "v(tap_hi)"), "b": ("v(en_b)", "v(mid)", "v(tap_lo)")}
 
 
@@ -25,7 +25,7 @@ def decisions(trace):
     for fall in falls:
         when = fall - LEAD
         mark = round(value_at(trace.time, trace["v(mark)"], when))
-        if mark not in (0, RAMP, EXPECT_HIGH, EXPECT_LOW):
+        if mark not in (0, SEARCH, EXPECT_HIGH, EXPECT_LOW):
             raise WaveformError(f"{trace.source}: mark {mark} at {fall:.4g} s is not a case")
         active = [pair for pair, (enable, _, _) in PAIRS.items() if value_at(trace.time, trace[enable], when) > level]
         if len(active) != 1:
@@ -55,8 +55,8 @@ def threshold(points):
     The step is placed where it disagrees with the fewest decisions. Ties are averaged, so
     chatter near the threshold centres the estimate rather than biasing it.
     """
-    if len(points) < MIN_RAMP:
-        raise WaveformError(f"a ramp of {len(points)} strobes is too short")
+    if len(points) < MIN_SEARCH:
+        raise WaveformError(f"a search of {len(points)} strobes is too short")
     ordered = sorted(points)
     inputs = [value for value, _ in ordered]
     highs = [decision for _, decision in ordered]
@@ -76,7 +76,7 @@ def threshold(points):
         elif errors == best:
             splits.append(split)
 
-    # Reject a ramp that does not step upwards
+    # Reject decisions that do not step upwards
     if best > len(ordered) // 4:
         raise WaveformError(f"{best} of {len(ordered)} decisions disagree with a step from low to high")
 
@@ -88,10 +88,10 @@ def offsets(records):
     """Threshold of each pair against its tap in mV, and the larger absolute of the two."""
     results = {}
     for pair in PAIRS:
-        ramp = [(record["input"], record["decision"]) for record in records
-                if record["pair"] == pair and record["mark"] == RAMP]
+        search = [(record["input"], record["decision"]) for record in records
+                if record["pair"] == pair and record["mark"] == SEARCH]
         try:
-            results[f"offset_{pair}_mv"] = threshold(ramp) * 1e3
+            results[f"offset_{pair}_mv"] = threshold(search) * 1e3
         except WaveformError as problem:
             raise WaveformError(f"pair {pair.upper()}: {problem}") from None
     results["offset_mv"] = max(abs(results[f"offset_{pair}_mv"]) for pair in PAIRS)

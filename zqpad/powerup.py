@@ -1,7 +1,10 @@
 """Power-up figures."""
 
 import bisect
+import math
+import subprocess
 import sys
+from pathlib import Path
 
 from .waveform import WaveformError, bench_main, crossings, mean, read
 
@@ -32,6 +35,12 @@ HIZ_GATE_SHARE = 0.15
 VDD_LOST_LEVEL = 1.0
 NOVDD_LEVEL = 0.1
 PAD_MEAN_WIDTH = 100e-9
+PAD_AC_COLUMNS = ["frequency", "pad_cap", "pad_conductance"]
+PAD_AC_VDDIO_COLUMNS = ["frequency", "pad_cap_vddio"]
+LEGS_OFF_CONDUCTANCE = 1e-6
+SWITCH_SHARE = 0.25
+STEP_BEFORE = 50e-9
+STEP_AFTER = 300e-9
 
 
 def supply_level(trace, name):
@@ -123,8 +132,8 @@ def por(folder):
     return figures
 
 
-def largest_mean(time, values, width, window):
-    """The largest absolute mean over any span of the given width inside the window."""
+def integral_of(time, values):
+    """A function of time giving the trapezoidal integral of values from the first sample."""
     integral = [0.0]
     for index in range(1, len(time)):
         integral.append(integral[-1] + (time[index] - time[index - 1]) * (values[index] + values[index - 1]) / 2)
@@ -136,10 +145,103 @@ def largest_mean(time, values, width, window):
         middle = values[index - 1] + share * (values[index] - values[index - 1])
         return integral[index - 1] + (when - time[index - 1]) * (values[index - 1] + middle) / 2
 
+    return area
+
+
+def largest_change(time, charge, width, window):
+    """The largest absolute change of charge(t) over any span of the given width inside the window, over the width."""
     starts = [when for when in time if window[0] <= when <= window[1] - width]
     if not starts:
         raise WaveformError(f"window {window[0]:.4g} to {window[1]:.4g} s is shorter than {width:.3g} s")
-    return max(abs(area(start + width) - area(start)) / width for start in starts)
+    return max(abs(charge(start + width) - charge(start)) / width for start in starts)
+
+
+def largest_mean(time, values, width, window):
+    """The largest absolute mean over any span of the given width inside the window."""
+    return largest_change(time, integral_of(time, values), width, window)
+
+
+def largest_conduction(time, current, voltage, capacitance, width, window, coupled=()):
+    """The largest absolute mean of current less capacitance times the slope of voltage, over spans of the given width.
+
+    Over a span the capacitor's share is C (V(end) - V(start)), so no derivative of the waveform is taken. Each
+    (capacitance, voltage) pair in coupled is a capacitance whose far end moves, and its current is given back."""
+    area = integral_of(time, current)
+
+    def charge(when):
+        moved = sum(far_capacitance * value_at(time, far, when) for far_capacitance, far in coupled)
+        return area(when) - capacitance * value_at(time, voltage, when) + moved
+
+    return largest_change(time, charge, width, window)
+
+
+def ac_row(path, columns):
+    """The one numeric row of an AC result written by wrdata, under the expected header."""
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or lines[0] != columns or len(lines[1]) != len(columns):
+        raise WaveformError(f"{path} holds no single row of {', '.join(columns)}")
+    try:
+        return [float(word) for word in lines[1]]
+    except ValueError:
+        raise WaveformError(f"{path} line 2 is not numeric") from None
+
+
+def pad_capacitance(folder):
+    """Pad capacitance and conductance from the AC run with the legs held off."""
+    path = Path(folder) / "powerup_ac.txt"
+    frequency, capacitance, conductance = ac_row(path, PAD_AC_COLUMNS)
+    if not all(map(math.isfinite, (frequency, capacitance, conductance))):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    if frequency <= 0:
+        raise WaveformError(f"{path}: the AC run is at {frequency:.4g} Hz")
+    if capacitance <= 0:
+        raise WaveformError(f"{path}: pad capacitance {capacitance:.4g} F is not positive")
+
+    # Refuse a capacitance taken with a leg on
+    if abs(conductance) > LEGS_OFF_CONDUCTANCE:
+        raise WaveformError(f"{path}: pad conductance {conductance:.4g} S at the AC operating point, so a leg is on")
+    return capacitance
+
+
+def vddio_capacitance(folder, total):
+    """The part of the pad capacitance that follows VDDIO, from the second AC run."""
+    path = Path(folder) / "powerup_ac_vddio.txt"
+    frequency, capacitance = ac_row(path, PAD_AC_VDDIO_COLUMNS)
+    if not all(map(math.isfinite, (frequency, capacitance))) or frequency <= 0:
+        raise WaveformError(f"{path} holds no finite capacitance at a positive frequency")
+    if not 0 <= capacitance < total:
+        raise WaveformError(f"{path}: {capacitance:.4g} F to VDDIO lies outside 0 to the pad's {total:.4g} F")
+    return capacitance
+
+
+def run_pad_ac(folder):
+    """Run the bench's own deck again for its AC branch, in a process of its own."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise WaveformError(f"{deck} is missing, so the pad capacitance cannot be measured")
+    for name in ("powerup_ac.txt", "powerup_ac_vddio.txt"):
+        (Path(folder) / name).unlink(missing_ok=True)
+    print(f"measuring the pad capacitance with ngspice -b -D pad_ac {deck.name}", file=sys.stderr)
+    with open(Path(folder) / "powerup_ac.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "-D", "pad_ac", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise WaveformError(f"the AC run of {deck} exited with {status}, see powerup_ac.log")
+
+
+def switch_step(trace, vddio, release, end):
+    """Largest pad excursion around the first rise of the replica midpoint after the reset release, or None."""
+    rises = [time for time in crossings(trace.time, trace["v(xdut.mid)"], SWITCH_SHARE * vddio, "rise")
+             if release < time <= end]
+    if not rises:
+        return None
+    start = rises[0] - STEP_BEFORE
+    base = value_at(trace.time, trace["v(pad)"], start)
+    inside = [abs(value - base) for time, value in zip(trace.time, trace["v(pad)"])
+              if start <= time <= rises[0] + STEP_AFTER]
+    return max(inside)
 
 
 def first_time(trace, condition, start, stop=None):
@@ -187,10 +289,35 @@ def powerup(folder):
     if removed is None:
         raise WaveformError(f"{trace.source}: VDDIO is never removed after VDD is lost")
     end = done if done is not None else loss
+    spans = ((trace.time[0], end), (removed, trace.time[-1]))
     pad = [abs(value) for time, value in zip(trace.time, trace["i(vpad_sense)"]) if time <= end or time >= removed]
     figures["pad_leak_ua"] = max(pad) * 1e6
     figures["pad_leak_mean_ua"] = max(largest_mean(trace.time, trace["i(vpad_sense)"], PAD_MEAN_WIDTH, window)
-                                      for window in ((trace.time[0], end), (removed, trace.time[-1]))) * 1e6
+                                      for window in spans) * 1e6
+
+    # Take what the legs conduct over the same spans
+    capacitance = pad_capacitance(folder)
+    print(f"removing the pad capacitance of {capacitance * 1e12:.4g} pF from the pad current", file=sys.stderr)
+    into_pad = [-value for value in trace["i(vpad_sense)"]]
+    figures["pad_cap_pf"] = capacitance * 1e12
+    figures["conduction_ua"] = max(largest_conduction(trace.time, into_pad, trace["v(pad)"], capacitance,
+                                                      PAD_MEAN_WIDTH, window) for window in spans) * 1e6
+
+    # Give back the current of the capacitance that follows VDDIO
+    # That part moves at twice the pad's rate on a VDDIO ramp and the other way, so C dV/dt of the pad alone
+    # overstates the displacement current by twice its share.
+    follows = vddio_capacitance(folder, capacitance)
+    figures["pad_cap_vddio_pf"] = follows * 1e12
+    figures["conduction_split_ua"] = max(largest_conduction(trace.time, into_pad, trace["v(pad)"], capacitance,
+                                                            PAD_MEAN_WIDTH, window, ((follows, trace["v(vddio)"]),))
+                                         for window in spans) * 1e6
+
+    # Take the coupled step at the replica switch-over
+    step = switch_step(trace, vddio, release, end)
+    if step is None:
+        print("zqpad: the replica midpoint never rises before done, so switch_step_mv is not printed", file=sys.stderr)
+    else:
+        figures["switch_step_mv"] = step * 1e3
 
     if done is not None:
         edges = crossings(trace.time, trace["v(clk)"], logic, "rise")
@@ -222,7 +349,12 @@ def powerup(folder):
     return figures
 
 
-BENCHES = {"por": por, "powerup": powerup}
+def powerup_bench(folder):
+    run_pad_ac(folder)
+    return powerup(folder)
+
+
+BENCHES = {"por": por, "powerup": powerup_bench}
 
 
 def main(argv):

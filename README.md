@@ -20,8 +20,9 @@ the two.
 ![The drawn legs](doc/legs.png)
 
 ```
- din, oe ──► ls_data ─► bbm ─► leg_driver x6 ─┬─► main pull-up (VDDIO) ─┐
- (VDD)                                        └─► main pull-down (VSSD) ┴─► PAD
+ din, oe ──► ls_data ─► bbm ─┬─► slew_base ─► base leg_driver ──┬─► main pull-up (VDDIO) ─┐
+ (VDD)                       └─► slew_delay ─► 5 leg_driver ───┴─► main pull-down (VSSD) ┴─► PAD
+ slew ─► ls_static ─► slew_base, slew_delay
  clk, rst_n ─► zq_search ─► codes ─► ls_static ─► rep_driver
                    ▲                                  │
                    └── latch ◄── preamp A: ZQ / tap_hi ◄── RPU1 ─ ZQ ─ 200 ohm ─ VSSA
@@ -95,9 +96,13 @@ make datasheet   # outside CI: the datasheet's testbenches and curves
 make flow        # the search logic through the OpenROAD flow alone
 ```
 
-`make sim` runs `signoff sim signoff/zq_driver.toml cal --corner tt`, so the
-kit's models are loaded exactly as in sign-off. `make test` is what CI runs
-(`.ci/run`, which installs what it needs first).
+`make sim` runs `signoff sim signoff/zq_driver.toml cal --corner tt --samples 0`,
+so the kit's models are loaded exactly as in sign-off. It runs one quiet
+calibration with the extracted legs and prints the `cal` figures (both codes,
+both impedances, `done` cycles and `cal_err`) with the rows that they judge at
+tt. It took 2 min 18 s of wall time and 136 s of CPU on an 8-core AMD EPYC
+machine (`nproc` 8), alone. `make test` is what CI runs (`.ci/run`, which
+installs what it needs first).
 
 ## Tools
 
@@ -124,6 +129,7 @@ kit's models are loaded exactly as in sign-off. `make test` is what CI runs
 | PAD | output | VDDIO | to the flash |
 | ZQ | analog | VDDIO | 200 ohm 1% to VSSA on the board |
 | din, oe | input | VDD | data and output enable; the pad is driven only after `done` |
+| slew | input | VDD | edge rate, static: 0 fast, 1 slow; change it only while `oe` is low |
 | clk, rst_n | input | VDD | 10 MHz calibration clock; active-low reset, asserted asynchronously |
 | done, cal_err | output | VDD | calibration finished; a search ended at code 0 or 31 |
 | code_pu[4:0], code_pd[4:0] | output | VDD | final codes |
@@ -136,6 +142,37 @@ synchroniser. Either supply may come up first: while VDD is below about 1.2 V,
 replica conducts. A
 calibration that runs on a ramping VDDIO freezes a code that is too strong once
 VDDIO settles, and nothing recalibrates it.
+
+## Slew-rate control
+
+With `slew` low the pad switches at full speed (about 1.1 ns 20-80% into 10 pF
+at tt). With `slew` high every 20-80% edge is at least twice as long, for
+boards where the flash runs below 50 MHz and crosstalk or EMI matters more than
+delay. The slow mode steps the conductance rather than slowing each gate. The
+base leg (`slew_base`) turns on at the edge, first through two clamps that carry
+its gate through the dead travel up to threshold and then through five small
+branches weighted by the calibrated code. The binary legs turn on later, after
+one RC delay in the VDDIO domain (`slew_delay`). In the `slew` block testbench
+at fast and code 16 their gates cross VDDIO/2 3.0 to 3.6 ns after the base
+gate's (schematic, legs extracted). Every leg
+turns off at full speed in both modes, and every gate still reaches its rail, so
+the DC impedance does not depend on the mode. `slew` is shifted to VDDIO by its
+own `ls_static`, which `por` forces to fast mode. Change `slew` only while `oe`
+is low. A change with the pad driven switches the gate drive in the middle of
+an edge, which no testbench covers.
+
+| Row (project's) | Limit | Corners |
+|---|---|---|
+| `slow_edge_ratio`: slow-mode 20-80% edge over the fast-mode edge, smaller over rise and fall | at least 2.0 | every |
+| `slow_edge`: slow-mode 20-80% edge, larger over rise and fall | at most 4.0 ns | every |
+| `slow_delay`: slow-mode core-to-pad delay, worse edge | at most 5.0 ns | every |
+| `slow_duty`, `slow_swing`: as `duty` and the swing row, slow mode, 50 MHz into 10 pF | 45 to 55%; at least 90% | every |
+| `overlap`: gap between one half's base gate coming within 0.8 V of its off rail and the other's leaving its own by 0.8 V, both modes and edges | at least 0.1 ns | every |
+
+Every row of the specification runs with `slew` low. The `data` testbench
+drives a fast burst, takes `oe` low while `slew` rises, and drives a slow burst.
+
+![Pad in both modes](doc/pad.png)
 
 ## Calibration
 
