@@ -548,7 +548,7 @@ Supply currents and untrimmed spread
 ------------------------------------
 
 The idle and power-up figures below are from ``signoff run
-signoff/zq_driver.toml`` in the CI run of commit e434956 (``.ci/run`` on a
+signoff/zq_driver.toml`` in the CI run of commit 35b57e9 (``.ci/run`` on a
 clean clone), with the legs extracted.
 
 .. list-table::
@@ -560,13 +560,16 @@ clean clone), with the legs extracted.
      - Result
    * - VDDIO current after calibration, pad static low and high (tt)
      - at most 1 uA
-     - 0.025 uA
+     - 0.026 uA
    * - VDDIO current with VDD absent (``powerup``), worst of four corners
      - at most 1 uA
      - 0.018 uA (slow)
    * - Pad current into 1 kohm to VDDIO/2 before ``done`` (``powerup``)
      - at most 1 uA
-     - 3.05 to 4.16 uA, unmet
+     - 1.27 to 1.73 uA, unmet
+   * - Pad current less the pad net's C dV/dt, 100 ns windows (``powerup``)
+     - at most 1 uA
+     - 0.67 to 1.09 uA, unmet at slow_cold
    * - Cycles from reset release to ``done``, every corner
      - at most 40
      - 18
@@ -601,16 +604,13 @@ Results
 -------
 
 Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
-e434956 (``.ci/run`` on a clean clone), with the legs extracted and every other
-block from its schematic, unless marked model. That run ended SIGNOFF FAIL. It
-met every row except ``powerup_pad`` (open) and the two ``por_ramp`` rows,
-which it refused to judge because that testbench holds VDD at 0 V and the rows
-gave no reason. The reason was added, and a scratch configuration with only
-those rows and their fault then met both rows and caught the fault (``signoff
-run ... --only spec,faults``). The ``por_ramp`` figure below is from that
-run. The legs' own sign-off ends SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above come
-from the separate ``signoff sim`` runs of ``make datasheet`` on the same
-circuit, with the release synchroniser and the clock monitor in place.
+35b57e9 (``.ci/run`` on a clean clone with an empty HOME), with the legs
+extracted and every other block from its schematic, unless marked model. That
+run ended SIGNOFF OPEN. Every row of the specification was met, and all five
+planted faults were caught. The project's rows ``powerup_pad`` and
+``powerup_conduction`` are open (see Open rows). The legs' own sign-off ended
+SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above
+come from the separate ``signoff sim`` runs of ``make datasheet``.
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +623,7 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Pad swing at 50 MHz into 10 pF
      - at least 90%
      - 99.998%
-     - 99.995% (slow)
+     - 99.992% (slow)
    * - Calibrated pull-up impedance
      - 42.5 to 57.5 ohm
      - 50.02 ohm
@@ -631,7 +631,7 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Calibrated pull-down impedance
      - 42.5 to 57.5 ohm
      - 50.00 ohm
-     - 49.10 (fast) to 50.27 ohm (slow)
+     - 49.10 (fast) to 50.26 ohm (slow)
    * - Untrimmed impedance at code 16 (reported)
      - none
      - 50.02 and 50.00 ohm
@@ -639,7 +639,7 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Codes, with 10 mismatch samples at slow and fast
      - 4 to 27
      - 16 and 16
-     - 11 to 22
+     - 11 to 23
    * - Cycles from reset release to done
      - at most 40
      - 18
@@ -650,49 +650,80 @@ circuit, with the release synchroniser and the clock monitor in place.
      - 0
    * - Core-to-pad delay, worse edge
      - at most 4 ns
-     - 2.24 ns
-     - 2.84 ns (slow)
+     - 2.45 ns
+     - 3.12 ns (slow)
    * - Duty cycle at 50 MHz
      - 45 to 55%
-     - 50.57%
-     - 50.85% (slow_cold)
+     - 51.02%
+     - 51.37% (slow)
    * - Extracted against schematic delay (slow)
      - at most 0.4 ns
      - 
-     - 0.021 ns
+     - 0.029 ns
    * - Idle VDDIO current, pad static (tt)
      - at most 1 uA
-     - 0.025 uA
+     - 0.026 uA
      - 
+   * - Slow mode: edge over the fast-mode edge
+     - at least 2.0
+     - 2.51
+     - 2.055 (fast)
+   * - Slow mode: 20-80% edge
+     - at most 4.0 ns
+     - 2.78 ns
+     - 3.56 ns (slow)
+   * - Slow mode: core-to-pad delay
+     - at most 5.0 ns
+     - 3.70 ns
+     - 4.77 ns (slow)
+   * - Slow mode: duty cycle
+     - 45 to 55%
+     - 49.44%
+     - 49.20% (fast)
+   * - Slow mode: swing
+     - at least 90%
+     - 99.94%
+     - 99.32% (slow)
+   * - Base-gate gap, both modes and edges
+     - at least 0.1 ns
+     - 0.223 ns
+     - 0.140 ns (fast)
    * - Model codes against the transistors (model)
      - at most 1 LSB
      - 0
-     - 1 (slow)
+     - 0
+   * - Model comparator input against the transistors (model)
+     - at most 2 mV
+     - 0.087 mV
+     - 0.346 mV (slow)
    * - Drift, -40 to 85 C after calibration at 27 C (model)
      - at most 12% (stretch)
      - 7.36%
      - 7.54% (slow)
    * - Pad current before done (powerup)
      - at most 1 uA
-     - 3.53 uA
-     - 4.16 uA (fast), unmet
+     - 1.37 uA
+     - 1.73 uA (slow_cold), unmet
+   * - Pad current less the pad net's C dV/dt (powerup)
+     - at most 1 uA
+     - 0.821 uA
+     - 1.086 uA (slow_cold), unmet
    * - Legs off after VDD falls through 1.0 V while driving
      - at most 1000 ns
      - 345 ns
      - 649 ns (slow)
    * - Lowest ``off`` over VDDIO, VDDIO ramp with VDD absent
      - at least 0.9
-     - 0.941
+     - 
      - 0.931 (fast)
    * - Missing-clock timeout, clock stopped low and high
      - 0.5 to 5 us
-     - 1.54 us
-     - 1.02 (fast) to 2.50 us (slow_cold)
-   * - Clock stopped in the pull-down phase, VDDIO current at the end of
-       the stop (tt and slow_cold)
+     - 
+     - 1.02 (fast) to 2.50 us
+   * - Clock stopped in the pull-down phase, VDDIO current at the end of the stop (tt and slow_cold)
      - at most 1 uA
-     - 0.031 uA
-     - 0.005 uA (slow_cold)
+     - 0.049 uA
+     - 0.013 uA (slow_cold)
    * - VDDIO current with VDD absent
      - at most 1 uA
      - 0.006 uA
@@ -700,7 +731,7 @@ circuit, with the release synchroniser and the clock monitor in place.
    * - Comparator offset, 20 samples at slow and fast
      - at most 7.5 mV
      - 
-     - 5.00 mV (slow)
+     - 4.79 mV (slow)
 
 Open rows
 ---------
@@ -717,16 +748,15 @@ These rows are unmet or not built in this release. Each stands in
      - Best figure or reason
    * - ``powerup_pad``
      - open, out of reach
-     - 1.27 to 1.73 uA against 1 uA over the four corners (extracted legs,
-       ``signoff sim ... powerup`` with the midpoint strap shielded). The peak
+     - 1.27 to 1.73 uA against 1 uA over the four corners (extracted legs, CI
+       run of commit 35b57e9, with the midpoint strap shielded). The peak
        is the pad capacitance following the testbench's VDDIO/2 load while
        VDDIO is removed, which no leg conducts. Four attempts are recorded
        with the row.
    * - ``powerup_conduction``
      - open
-     - 1.073 uA against 1 uA at slow_cold (0.816 uA at tt, 0.692 at slow, 0.982
-       at fast; extracted legs, ``signoff sim ... powerup``, before the slow
-       mode). The worst 100 ns window is on the first VDDIO ramp near 1.05 V,
+     - 1.086 uA against 1 uA at slow_cold (0.821 uA at tt, 0.673 at slow, 0.998
+       at fast; extracted legs, CI run of commit 35b57e9). The worst 100 ns window is on the first VDDIO ramp near 1.05 V,
        where the main pull-up gates catch up the last 0.43 V to VDDIO. No
        change was tried.
    * - ``model_sweep``

@@ -329,9 +329,10 @@ Third review of the plan for the later modes
        (doc/crossings.rst). The ``data`` testbench adds a slow-mode burst, and
        the rows ``slow_edge_ratio``, ``slow_edge``, ``slow_delay``,
        ``slow_duty``, ``slow_swing`` and ``overlap`` judge it at every corner.
-       All were met at the four corners (``signoff sim ... data``, legs
+       All were met at the four corners in the CI run of commit 35b57e9 (legs
        extracted), most thinly ``slow_edge_ratio`` 2.055 at fast and
-       ``slow_delay`` 4.77 ns at slow; the CI run gives the figures of record.
+       ``slow_delay`` 4.77 ns at slow. The fast-mode rows still hold
+       (``delay`` 3.12 ns at slow, ``delay_shift`` 0.029 ns).
    * - note
      - ``powerup_pad`` counts the pad net's own capacitance following the
        load and a step coupled at the replica switch-over, which no leg
@@ -343,9 +344,10 @@ Third review of the plan for the later modes
      - ``powerup`` prints ``conduction_ua``, ``pad_cap_pf`` and
        ``switch_step_mv``. The step came from the midpoint strap under the pad
        collector (17.9 fF), now shielded (0.7 fF, step 0.09 to 0.13 mV),
-       and ``signoff/legs.toml`` still passes. ``powerup_conduction`` read 0.69
-       to 0.98 uA at tt, slow and fast and 1.073 uA at slow_cold, so it is
-       open on the pending list, with the analysis of its worst window.
+       and ``signoff/legs.toml`` still passes. ``powerup_conduction`` read
+       0.67 to 1.00 uA at tt, slow and fast and 1.086 uA at slow_cold in the CI
+       run of commit 35b57e9, so it is open on the pending list, with the
+       analysis of its worst window.
    * - note
      - The model's mismatch histograms disagreed with the transistor samples
        at fast and slow, and its fit read ``a_a`` and ``a_b`` to one 8 mV/V
@@ -357,7 +359,8 @@ Third review of the plan for the later modes
      - Thresholds by bisection to 2 uV, supply terms to about 0.04 mV/V
        (about 0.3 mV/V at slow_cold), comparator offsets by bisection. The
        replica conductance now follows the voltage across it, and
-       ``model_margin`` is met at 0.02 to 0.35 mV at every corner. The
+       ``model_margin`` is met at 0.02 to 0.35 mV at every corner (CI run of
+       commit 35b57e9). The
        histograms also run the threshold shift of the ``cal`` square, which
        makes 16 of 16 transistor samples at 11 a 3.3% outcome at fast
        (doc/model.rst). ``model_sweep`` stays open.

@@ -244,6 +244,13 @@ takes about 1.7 times its CPU time alone (580 s against 333 s), because the
 runs compete for the shared cache and memory. The CI time therefore stays on
 the pending list with the figure of the last CI run.
 
+A clean clone of commit 35b57e9 took 63 min 48 s and 27,570 s of CPU on an
+8-core AMD EPYC machine, on which one calibration alone takes 136 s of CPU.
+That release added the slow-mode burst to ``data``, the bisection searches of
+``comparator`` and of the model benches and the second ngspice process of
+``powerup``. No run of another commit was made on that machine, so the share
+of each addition was not measured.
+
 Reset held low from time zero was no edge
 -----------------------------------------
 

@@ -34,55 +34,59 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-24 at 23:17 (`.ci/run` on a clean clone of commit e434956), the run that
-`make test` makes. The drawn legs are simulated extracted (capacitance only) and
-every other block from its schematic; signoff's own row lines call such a run
-"schematic". The model rows are model figures with parameters from block
-simulations of the same run. The typical corner is beside the worst of the four
-corners (tt, slow, fast, slow_cold). That run ended SIGNOFF FAIL. Every row
-was met except `powerup_pad`, which is pending, and the two rows of the
-`por_ramp` testbench, which signoff refused to judge because that testbench
-holds VDD at 0 V and the rows gave no reason for it. Its planted fault failed
-with them, and the other 4 faults were all caught. The reason was then added.
-The `por_ramp` rows and their fault were rerun alone with `signoff run
-CONFIG --only spec,faults` on a scratch configuration that holds only the four
-corners, that testbench, its rows and its fault (not committed). The rows were
-met and the fault was caught there, and the CI run was not repeated. `signoff run signoff/legs.toml` ended
-SIGNOFF PASS with both of its faults caught.
+2026-12-25 at 08:15 (`.ci/run` on a clean clone of commit 35b57e9 with an
+empty HOME), the run that `make test` makes. The drawn legs are simulated
+extracted (capacitance only) and every other block from its schematic;
+signoff's own row lines call such a run "schematic". The model rows are model
+figures with parameters from block simulations of the same run. The typical
+corner is beside the worst of the four corners (tt, slow, fast, slow_cold).
+That run ended SIGNOFF OPEN. Every row of the specification was met. Of the
+project's rows, `powerup_conduction` missed at slow_cold, and `powerup_pad`
+stayed unmet and was reported as an error, because its `out_of_reach` entries
+were text where signoff reads record files. Both rows are on
+`signoff/pending`, and the records are now files under `doc/attempts/`. All 5
+planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.995% (slow) |
+| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.992% (slow) |
 | calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.02 ohm | 49.15 ohm (fast) |
-| calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.00 ohm | 50.27 ohm (slow), 49.10 ohm (fast) |
+| calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.00 ohm | 50.26 ohm (slow), 49.10 ohm (fast) |
 | untrimmed impedance at code 16 (reported) | none | 50.02 and 50.00 ohm | 40.33 to 61.04 ohm |
-| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 22 |
+| codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 23 |
 | cycles from reset release to `done` | at most 40 | 18 | 18 |
 | code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
-| core-to-pad delay, worse edge | at most 4 ns | 2.24 ns | 2.84 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 50.57% | 50.85% (slow_cold) |
-| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.021 ns |
-| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.025 uA | |
-| model codes against one transistor calibration | at most 1 LSB | 0 | 1 (slow) |
+| core-to-pad delay, worse edge | at most 4 ns | 2.45 ns | 3.12 ns (slow) |
+| duty cycle at 50 MHz | 45 to 55% | 51.02% | 51.37% (slow) |
+| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.029 ns |
+| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.026 uA | |
+| slow mode: edge over fast-mode edge | at least 2.0 | 2.51 | 2.055 (fast) |
+| slow mode: 20-80% edge | at most 4.0 ns | 2.78 ns | 3.56 ns (slow) |
+| slow mode: core-to-pad delay | at most 5.0 ns | 3.70 ns | 4.77 ns (slow) |
+| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.44%; 99.94% | 49.20% (fast); 99.32% (slow) |
+| base-gate gap, both modes and edges | at least 0.1 ns | 0.223 ns | 0.140 ns (fast) |
+| model codes against one transistor calibration | at most 1 LSB | 0 | 0 |
+| model comparator input against the transistors', ten strobes | at most 2 mV | 0.087 mV | 0.346 mV (slow) |
 | drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
 | divider taps over VDDIO (`model_fit`) | 0.5045 and 0.4955, each within 0.001 | 0.50430 and 0.49530 | 0.50427 to 0.50435, 0.49527 to 0.49536 |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | |
 | routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.501 ns, hold 0.098 ns | |
 | routed violations of the search logic | 0 | 0 | |
-| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | 1.236 and 1.219 V | 1.180 to 1.290 V |
+| `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.180 to 1.290 V |
 | VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
-| pad current before `done` (`powerup`) | at most 1 uA | 3.53 uA | 3.05 to 4.16 uA, unmet |
+| pad current before `done` (`powerup`) | at most 1 uA | 1.37 uA | 1.27 to 1.73 uA, unmet |
+| pad current less the pad net's C dV/dt, 100 ns windows (`powerup`) | at most 1 uA | 0.821 uA | 1.086 uA (slow_cold), unmet |
 | legs off after VDD falls through 1.0 V while driving (`powerup`) | at most 1000 ns | 345 ns | 649 ns (slow) |
-| lowest `off` over VDDIO on a VDDIO ramp with VDD absent (`por_ramp`, run alone) | at least 0.9 | 0.941 | 0.931 (fast) |
-| missing-clock timeout, clock stopped low and high (`clock_monitor`) | 0.5 to 5 us | 1.54 us | 1.02 us (fast) to 2.50 us (slow_cold) |
-| clock stopped in the pull-down phase: VDDIO current off after, and at the end of the stop (`clock_stop`, tt and slow_cold) | at most 5 us; at most 1 uA | 1.60 us; 0.031 uA | 2.55 us; 0.005 uA (slow_cold) |
+| lowest `off` over VDDIO on a VDDIO ramp with VDD absent (`por_ramp`) | at least 0.9 | | 0.931 (fast) |
+| missing-clock timeout, clock stopped low and high (`clock_monitor`) | 0.5 to 5 us | | 1.02 us (fast) to 2.50 us |
+| clock stopped in the pull-down phase: VDDIO current off after, and at the end of the stop (`clock_stop`, tt and slow_cold) | at most 5 us; at most 1 uA | | 2.55 us (slow_cold); 0.049 uA (tt) |
 | after the clock returns: cycles to `done`, codes, `cal_err` | at most 40; 4 to 27; 0 | 18; 16 and 16; 0 | 18; 17 and 17; 0 (slow_cold) |
-| comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 5.00 mV (slow) |
+| comparator offset, 20 samples at slow and at fast | at most 7.5 mV | | 4.79 mV (slow) |
 | comparator recovery errors | 0 | 0 | 0 |
-| replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5% (slow), 0.123% in 10 samples |
+| replica ratio error (`legs.toml`, extracted) | at most 1% | | 2.9e-5%, 0.123% in 10 samples |
 
-The pad current row and the rows without a limit of the specification that
-are not met or not built stand in `signoff/pending` with their reasons and best
+The power-up rows and the rows without a limit of the specification that are
+not met or not built stand in `signoff/pending` with their reasons and best
 figures.
 
 ## Set-up
@@ -193,15 +197,15 @@ replicas' conductance.
 
 ## Run time
 
-Measured with `/usr/bin/time` on an 8-core machine; both depend on the machine.
+Measured with `/usr/bin/time`; both figures depend on the machine, and the
+same run differs by about 2.4 times between machines of one kind.
 
-| Run | Wall time | CPU time | Memory |
-|---|---|---|---|
-| one calibration at tt with the extracted legs (`signoff sim ... cal --corner tt --samples 0`), alone | 334 s | 333 s | 0.9 GB |
-| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit e434956 with an empty HOME), with the `por_ramp`, `clock_monitor` and `clock_stop` testbenches and two more faults | 64 min 24 s | 29,018 s | 0.9 GB |
-| CI of commit 5908340, before those | 55 min 5 s | 24,538 s | 0.9 GB |
-| the previous CI run, before the charge tolerance and before the model, logic and flow benches were added | 66 min 3 s | 29,986 s | 0.9 GB |
-| `signoff run signoff/legs.toml`, within CI, beside `signoff/zq_driver.toml` | about 18 min, 12 min of it the two faults | | |
+| Run | Machine | Wall time | CPU time | Memory |
+|---|---|---|---|---|
+| one calibration at tt with the extracted legs (`make sim`), alone | 8-core AMD EPYC | 2 min 18 s | 136 s | 0.95 GB |
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 35b57e9 with an empty HOME), with the slow-mode burst, the bisection comparator and model benches and the power-up AC run | 8-core AMD EPYC (`nproc` 8) | 63 min 48 s | 27,570 s | 1.0 GB |
+| CI on a clean clone of commit e203359, before those | another 8-core machine of the same kind | 27 min 10 s | 11,781 s | |
+| CI of commit e434956 | an 8-core machine | 64 min 24 s | 29,018 s | 0.9 GB |
 
 CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
 `signoff/pending` records. The attempts and the analysis of what stays are in
@@ -211,6 +215,7 @@ doc/failures.rst ("CI time over its aim").
 
 - `doc/datasheet.rst`: the integration guide, with the I-V, pad and calibration curves, the sub-leg current density and the results (`make datasheet`).
 - `doc/model.rst`: the calibration model, its parameters and its histograms (`make histograms`).
+- `doc/attempts/`: the recorded attempts behind a row that stays out of reach.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/layout.rst`: the drawn legs, their wiring resistance and net capacitance.
