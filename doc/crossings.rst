@@ -83,10 +83,10 @@ Results
      - 51.00 and 50.89
      - 49.52 and 50.42
    * - ``predriver_path``: pad rise and fall from ``din`` (ns)
-     - 2.17 and 2.39
-     - 1.85 and 2.02
-     - 1.63 and 1.77
-     - 2.43 and 2.67
+     - 2.48 and 2.61
+     - 2.10 and 2.24
+     - 1.84 and 1.93
+     - 2.80 and 2.95
    * - ``predriver_path``: non-overlap, rise and fall (ns)
      - 0.35 and 0.37
      - 0.27 and 0.31
@@ -141,7 +141,10 @@ Results
 The ``por``, ``por_ramp`` and ``clock_monitor`` rows come from ``signoff sim
 BENCH --corner CORNER --samples 0`` runs of the current ``por`` and
 ``clock_monitor`` at each crossing, made one by one outside ``make crossings``
-while those testbenches were built. The
+while those testbenches were built. The ``predriver_path`` rows come from
+``signoff sim tb/crossings.toml predriver_path --corner CORNER --samples 0``
+runs of the pre-driver of this release, with the slow-mode gate stacks and the
+capacitors that hold each pull-up gate near VDDIO during a VDDIO ramp. The
 other rows are from the last ``make crossings`` run, which came before the
 leg-driver hold capacitors and the reset release synchroniser and has not been
 repeated since. Every figure meets the rows of the four sign-off corners. With
@@ -172,23 +175,23 @@ run from ``din`` at the shifter input to the pad at VDDIO/2, and the gap is the
      - 1.20 and 1.21
      - 0.94 and 0.98
    * - slow mode: edge, rise and fall (ns)
-     - 3.03 and 3.04
-     - 2.47 and 2.48
+     - 3.04 and 3.04
+     - 2.48 and 2.48
    * - edge ratio, rise and fall
-     - 2.52 and 2.51
-     - 2.61 and 2.53
+     - 2.53 and 2.51
+     - 2.62 and 2.53
    * - fast mode: delay, rise and fall (ns)
-     - 2.49 and 2.71
-     - 2.11 and 2.34
+     - 2.54 and 2.71
+     - 2.15 and 2.34
    * - slow mode: delay, rise and fall (ns)
-     - 4.11 and 4.01
-     - 3.34 and 3.31
+     - 4.19 and 4.01
+     - 3.37 and 3.31
    * - smallest gate gap, fast and slow mode (ns)
-     - 0.350 and 0.286
-     - 0.209 and 0.177
+     - 0.360 and 0.299
+     - 0.215 and 0.184
    * - slow mode: pad high and low at the end of each half-period (V)
-     - 2.954 and 0.025
-     - 3.597 and 0.003
+     - 2.949 and 0.025
+     - 3.596 and 0.003
 
 Both crossings meet the slow-mode rows of the four sign-off corners (ratio at
 least 2.0, edge at most 4.0 ns, delay at most 5.0 ns, gap at least 0.1 ns).

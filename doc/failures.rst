@@ -511,3 +511,29 @@ where the transistors are weak. The variants were run outside the repository
 in plain ngspice on the deck that ``signoff sim`` writes for the block
 testbench with the extracted legs, at fast with code 11 and at slow with
 code 22.
+
+Pull-up gates caught up with VDDIO within 100 ns
+------------------------------------------------
+
+With VDD absent on the first VDDIO ramp nothing conducts below the
+thick-oxide thresholds, so each main pull-up gate rests on its capacitors at
+about 0.72 of VDDIO. Near 1.05 V at slow_cold the output PMOS of each leg
+driver starts to conduct and the gates close the gap of about 0.3 V within
+about 100 ns. The subthreshold slope at -40 C sets that time, whatever the size
+of the device. About 80 fC then reached the pad through the gate-to-drain
+capacitance of the legs, and ``powerup_conduction`` read 1.086 uA at slow_cold
+and 0.998 uA at fast against 1 uA in the CI run of commit 35b57e9. A PMOS keeper from VDDIO with its gate on
+the detector's ``holdb`` (held near VSSD while VDD is absent) changed nothing
+(1.06 to 1.14 uA over six sizes, from 0.42/1 with and without a series
+resistor up to twice the width of the output PMOS), because it turns on at the
+same VDDIO. Each binary leg driver now carries a MIM
+capacitor of 20 fF per LSB from ``gp`` to VDDIO, and the base driver 4 fF per
+LSB, which lifts the resting level of the largest gate to about 0.82 of VDDIO. The base driver
+takes less because ``slew_base`` drives its gate in slow mode, and 10 fF per LSB
+there raised ``slow_delay`` at slow from 4.77 to 4.94 ns. The variants were run
+outside the repository in plain ngspice on the first 5 us of the deck that
+``signoff sim signoff/zq_driver.toml powerup --corner slow_cold --samples 0``
+writes. With the capacitors, ``signoff sim`` of ``powerup`` gives 0.654,
+0.534, 0.815 and 0.844 uA at tt, slow, fast and slow_cold, and ``data`` gives
+``slow_delay`` 4.83 ns at slow and ``overlap`` 0.145 ns at fast (extracted
+legs).

@@ -1,6 +1,6 @@
 * Leg gate driver
 
-.subckt leg_driver up dnb up_slow dnb_slow slow slowb en_pu en_pdb gp gn VDDIO VSSD params: weight=1
+.subckt leg_driver up dnb up_slow dnb_slow slow slowb en_pu en_pdb gp gn VDDIO VSSD params: weight=1 hold=20
 
 * Scale with leg weight
 * Widths scale with weight+0.4 rather than weight, because every gate net carries a fixed 100 um of wire (about 0.4 LSB of load).
@@ -29,6 +29,10 @@ XNPF npf slowb VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={9*size} l=0.5 ad={0.29*
 * Hold pm low while VDDIO ramps
 * Nothing drives pm below the thick-oxide threshold, so this capacitor to VSSD outweighs the gate of XPPO and lets XPPO pull gp up gradually rather than in one step. Its n-well sits on VSSD to stay in accumulation at every level of pm.
 XCPM VSSD pm VSSD VSSD sky130_fd_pr__pfet_g5v0d10v5 w={8*size} l=1 ad={0.29*8*size} as={0.29*8*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
+
+* Hold gp near VDDIO while VDDIO ramps
+* Without it gp rests at about 0.72 of VDDIO until XPPO conducts near 1 V, and closing that gap in under 100 ns couples about 80 fC through the legs onto the pad. hold is in fF per LSB (MIM, 2 fF/um2). The base driver takes 4, because slew_base drives its gate in slow mode, where the delay has little margin.
+XCGP VDDIO gp sky130_fd_pr__cap_mim_m3_1 w={sqrt(hold/2*size)} l={sqrt(hold/2*size)}
 
 * Gate pull-down with code and slow phase
 * The enable and dnb_slow devices are twice as wide, as in the pull-up gate.

@@ -118,7 +118,7 @@ xwire_dnb_slow dnb_slow VSSD wireload length=350 vias=6
 xslew_base up dnb slew_h slew_hb pu0_h pu1_h pu2_h pu3_h pu4_h pd0_hb pd1_hb pd2_hb pd3_hb pd4_hb gp_base gn_base VDDIO VSSD slew_base
 
 * Leg drivers, base leg always enabled and slowed by slew_h
-xdrv_base up dnb VDDIO VSSD slew_h slew_hb VDDIO VSSD gp_base gn_base VDDIO VSSD leg_driver weight=12
+xdrv_base up dnb VDDIO VSSD slew_h slew_hb VDDIO VSSD gp_base gn_base VDDIO VSSD leg_driver weight=12 hold=4
 xdrv_b0 up dnb up_slow dnb_slow VSSD VDDIO pu0_h pd0_hb gp0 gn0 VDDIO VSSD leg_driver weight=1
 xdrv_b1 up dnb up_slow dnb_slow VSSD VDDIO pu1_h pd1_hb gp1 gn1 VDDIO VSSD leg_driver weight=2
 xdrv_b2 up dnb up_slow dnb_slow VSSD VDDIO pu2_h pd2_hb gp2 gn2 VDDIO VSSD leg_driver weight=4

@@ -30,7 +30,7 @@ xls_pd3 0 pd3 pd3_b vssd vdd vddio vssd ls_static
 * Pre-driver
 xls_data din data datab vssd vdd vddio vssd ls_data
 xbbm data datab drive up dnb vddio vssd bbm
-xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
+xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
 xdrv_b0 up dnb vddio vssd vssd vddio pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1
 xdrv_b1 up dnb vddio vssd vssd vddio pu1 pd1_b gp1 gn1 vddio vssd leg_driver weight=2
 xdrv_b2 up dnb vddio vssd vssd vddio pu2 pd2_b gp2 gn2 vddio vssd leg_driver weight=4

@@ -75,7 +75,7 @@ class ShiftError(Exception):
 
 def drivers(code):
     """Leg driver lines: base always on, bit k on where the code has it."""
-    lines = ["xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12"]
+    lines = ["xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4"]
     for bit in range(5):
         enable = "vddio vssd" if code >> bit & 1 else "vssd vddio"
         lines.append(f"xdrv_b{bit} up dnb vddio vssd vssd vddio {enable} gp{bit} gn{bit} vddio vssd leg_driver weight={1 << bit}")

@@ -43,7 +43,7 @@ xwire_drive drive_h vssd wireload length=100 vias=2
 xbbm data datab drive_h up dnb vddio vssd bbm
 xwire_up up vssd wireload length=400 vias=7
 xwire_dnb dnb vssd wireload length=400 vias=7
-xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
+xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
 xdrv_b0 up dnb vddio vssd vssd vddio pu0_h pd0_hb gp0 gn0 vddio vssd leg_driver weight=1
 xdrv_b1 up dnb vddio vssd vssd vddio pu1_h pd1_hb gp1 gn1 vddio vssd leg_driver weight=2
 xdrv_b2 up dnb vddio vssd vssd vddio pu2_h pd2_hb gp2 gn2 vddio vssd leg_driver weight=4

@@ -28,7 +28,7 @@ xbbm data datab drive_h up dnb vddio vssd bbm
 
 * Code 10001 on both halves
 * Bits 0 and 4 are set so that the lightest and heaviest binary legs both switch, and the pad sees 29 LSB, close to code 16.
-xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
+xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
 xdrv_b0 up dnb vddio vssd vssd vddio vddio vssd gp0 gn0 vddio vssd leg_driver weight=1
 xdrv_b1 up dnb vddio vssd vssd vddio vssd vddio gp1 gn1 vddio vssd leg_driver weight=2
 xdrv_b2 up dnb vddio vssd vssd vddio vssd vddio gp2 gn2 vddio vssd leg_driver weight=4

@@ -53,7 +53,7 @@ xslew_delay up dnb slew_h slew_hb up_slow dnb_slow vddio vssd slew_delay
 xslew_base up dnb slew_h slew_hb b0_h b1_h b2_h b3_h b4_h b0_hb b1_hb b2_hb b3_hb b4_hb gp_base gn_base vddio vssd slew_base
 
 * Leg drivers, the base slowed by slew_h
-xdrv_base up dnb vddio vssd slew_h slew_hb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12
+xdrv_base up dnb vddio vssd slew_h slew_hb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
 xdrv_b0 up dnb up_slow dnb_slow vssd vddio b0_h b0_hb gp0 gn0 vddio vssd leg_driver weight=1
 xdrv_b1 up dnb up_slow dnb_slow vssd vddio b1_h b1_hb gp1 gn1 vddio vssd leg_driver weight=2
 xdrv_b2 up dnb up_slow dnb_slow vssd vddio b2_h b2_hb gp2 gn2 vddio vssd leg_driver weight=4
