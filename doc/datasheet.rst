@@ -244,11 +244,14 @@ detector ``por`` holds every level shifter in its off state, so no leg or
 replica conducts and PAD is at high impedance. ``por`` releases the shifters
 when VDD - VSSD rises through a threshold between 1.207 and 1.290 V over the
 four corners (CI run of ``signoff run signoff/zq_driver.toml`` of commit
-e434956),
-and it ignores a 20 ns dip to 1.35 V. You need not sequence the supplies
-against each other. If VDD is lost while the pad is driven, every leg is off
-within 650 ns of VDD falling through 1.0 V (``powerup`` testbench, worst at
-slow, ``signoff sim`` runs of the present ``por``).
+e434956), and it ignores a 20 ns dip to 1.35 V. You need not sequence the
+supplies against each other. While VDDIO ramps with VDD absent, a capacitor to
+VDDIO in each leg driver holds the pull-up gate near VDDIO, so the legs add at
+most 0.844 uA to the current of the pad's own capacitance in any 100 ns
+(``powerup_conduction``, worst at slow_cold, CI run of commit cea4cca). If VDD
+is lost while the pad is driven, every leg is off within 650 ns of VDD falling
+through 1.0 V (``powerup`` testbench, worst at slow, ``signoff sim`` runs of
+the present ``por``).
 
 VDDIO must be within 3.0 to 3.6 V before ``rst_n`` rises. Keep ``rst_n`` low
 until VDDIO has settled. There is no VDDIO-valid detector in this release, and
@@ -367,7 +370,7 @@ Pad at 50 MHz
 
    Pad voltage at 50 MHz into 10 pF after calibration, in fast mode at tt, slow
    and fast, and in both modes at tt (extracted legs, other blocks schematic).
-   Runs: ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
+   Runs of commit cea4cca: ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
    build/datasheet/data_C`` for C = tt, slow, fast, drawn by
    ``scripts/plot_pad.py``.
 
@@ -380,41 +383,43 @@ Pad at 50 MHz
      - Swing (% of VDDIO)
      - 20-80% edge, slower sense (ns)
    * - tt, fast mode
-     - 2.449
-     - 51.02
+     - 2.450
+     - 50.80
      - 99.998
      - 1.108
    * - tt, slow mode
-     - 3.697
-     - 49.44
+     - 3.751
+     - 49.14
      - 99.94
-     - 2.784
+     - 2.790
    * - slow, fast mode
-     - 3.119
-     - 51.37
+     - 3.120
+     - 51.02
      - 99.992
-     - 1.155
+     - 1.156
    * - slow, slow mode
-     - 4.768
-     - 50.11
-     - 99.319
-     - 3.556
+     - 4.826
+     - 49.69
+     - 99.243
+     - 3.555
    * - fast, fast mode
-     - 1.974
-     - 50.87
+     - 1.972
+     - 50.74
      - 99.999
-     - 1.041
+     - 1.046
    * - fast, slow mode
-     - 2.854
-     - 49.20
+     - 2.888
+     - 49.02
      - 99.993
-     - 2.166
+     - 2.174
 
-The same runs give a slow-mode edge ratio of 2.512 at tt, 3.080 at slow and
-2.055 at fast, and a base-gate gap (``overlap``) of 0.223, 0.349 and 0.140 ns.
+The same runs give a slow-mode edge ratio of 2.513 at tt, 3.076 at slow and
+2.055 at fast, and a base-gate gap (``overlap``) of 0.235, 0.361 and 0.145 ns.
 The three-high gate stacks that the slow mode needs add about 0.2 to 0.3 ns to
 the fast-mode delay against the previous release (2.24 ns at tt, 2.84 ns at
-slow).
+slow). The pull-up gate capacitors that hold the legs off on a VDDIO ramp
+leave the fast-mode delay unchanged and add 0.06 ns to the slow-mode delay at
+slow.
 
 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
@@ -548,7 +553,7 @@ Supply currents and untrimmed spread
 ------------------------------------
 
 The idle and power-up figures below are from ``signoff run
-signoff/zq_driver.toml`` in the CI run of commit 35b57e9 (``.ci/run`` on a
+signoff/zq_driver.toml`` in the CI run of commit cea4cca (``.ci/run`` on a
 clean clone), with the legs extracted.
 
 .. list-table::
@@ -566,10 +571,10 @@ clean clone), with the legs extracted.
      - 0.018 uA (slow)
    * - Pad current into 1 kohm to VDDIO/2 before ``done`` (``powerup``)
      - at most 1 uA
-     - 1.27 to 1.73 uA, unmet
+     - 1.26 to 1.72 uA, unmet
    * - Pad current less the pad net's C dV/dt, 100 ns windows (``powerup``)
      - at most 1 uA
-     - 0.67 to 1.09 uA, unmet at slow_cold
+     - 0.53 to 0.84 uA
    * - Cycles from reset release to ``done``, every corner
      - at most 40
      - 18
@@ -604,11 +609,11 @@ Results
 -------
 
 Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
-35b57e9 (``.ci/run`` on a clean clone with an empty HOME), with the legs
+cea4cca (``.ci/run`` on a clean clone with an empty HOME), with the legs
 extracted and every other block from its schematic, unless marked model. That
 run ended SIGNOFF OPEN. Every row of the specification was met, and all five
-planted faults were caught. The project's rows ``powerup_pad`` and
-``powerup_conduction`` are open (see Open rows). The legs' own sign-off ended
+planted faults were caught. Of the project's rows only ``powerup_pad`` is
+open, recorded as out of reach (see Open rows). The legs' own sign-off ended
 SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above
 come from the separate ``signoff sim`` runs of ``make datasheet``.
 
@@ -654,8 +659,8 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - 3.12 ns (slow)
    * - Duty cycle at 50 MHz
      - 45 to 55%
-     - 51.02%
-     - 51.37% (slow)
+     - 50.80%
+     - 51.02% (slow)
    * - Extracted against schematic delay (slow)
      - at most 0.4 ns
      - 
@@ -670,24 +675,24 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - 2.055 (fast)
    * - Slow mode: 20-80% edge
      - at most 4.0 ns
-     - 2.78 ns
+     - 2.79 ns
      - 3.56 ns (slow)
    * - Slow mode: core-to-pad delay
      - at most 5.0 ns
-     - 3.70 ns
-     - 4.77 ns (slow)
+     - 3.75 ns
+     - 4.83 ns (slow)
    * - Slow mode: duty cycle
      - 45 to 55%
-     - 49.44%
-     - 49.20% (fast)
+     - 49.14%
+     - 49.02% (fast)
    * - Slow mode: swing
      - at least 90%
      - 99.94%
-     - 99.32% (slow)
+     - 99.24% (slow)
    * - Base-gate gap, both modes and edges
      - at least 0.1 ns
-     - 0.223 ns
-     - 0.140 ns (fast)
+     - 0.235 ns
+     - 0.145 ns (fast)
    * - Model codes against the transistors (model)
      - at most 1 LSB
      - 0
@@ -702,12 +707,12 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - 7.54% (slow)
    * - Pad current before done (powerup)
      - at most 1 uA
-     - 1.37 uA
-     - 1.73 uA (slow_cold), unmet
+     - 1.36 uA
+     - 1.72 uA (slow_cold), unmet
    * - Pad current less the pad net's C dV/dt (powerup)
      - at most 1 uA
-     - 0.821 uA
-     - 1.086 uA (slow_cold), unmet
+     - 0.654 uA
+     - 0.844 uA (slow_cold)
    * - Legs off after VDD falls through 1.0 V while driving
      - at most 1000 ns
      - 345 ns
@@ -748,17 +753,11 @@ These rows are unmet or not built in this release. Each stands in
      - Best figure or reason
    * - ``powerup_pad``
      - open, out of reach
-     - 1.27 to 1.73 uA against 1 uA over the four corners (extracted legs, CI
-       run of commit 35b57e9, with the midpoint strap shielded). The peak
+     - 1.26 to 1.72 uA against 1 uA over the four corners (extracted legs, CI
+       run of commit cea4cca, with the midpoint strap shielded). The peak
        is the pad capacitance following the testbench's VDDIO/2 load while
        VDDIO is removed, which no leg conducts. Four attempts are recorded
        with the row.
-   * - ``powerup_conduction``
-     - open
-     - 1.086 uA against 1 uA at slow_cold (0.821 uA at tt, 0.673 at slow, 0.998
-       at fast; extracted legs, CI run of commit 35b57e9). The worst 100 ns window is on the first VDDIO ramp near 1.05 V,
-       where the main pull-up gates catch up the last 0.43 V to VDDIO. No
-       change was tried.
    * - ``model_sweep``
      - open
      - with the supply terms read by bisection, a 100 mV VDD step at every
@@ -774,7 +773,10 @@ These rows are unmet or not built in this release. Each stands in
        calibration there.
    * - ``ci_time``
      - open
-     - aims of 30 min and 12,000 CPU-s. The CI run of commit e434956 took
+     - aims of 30 min and 12,000 CPU-s. A clean clone of commit cea4cca took
+       81 min 19 s and 35,553 CPU-s on an 8-core AMD EPYC machine, in a session
+       where one calibration took twice the CPU time of an earlier session
+       (see the README, Run time). The CI run of commit e434956 took
        64 min 24 s and 29,018 CPU-s, and a clean clone of commit e203359 took
        27 min 10 s and 11,781 CPU-s on another 8-core machine of the same
        kind. Run times differ by about 2.4 times between such machines.

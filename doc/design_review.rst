@@ -332,7 +332,10 @@ Third review of the plan for the later modes
        All were met at the four corners in the CI run of commit 35b57e9 (legs
        extracted), most thinly ``slow_edge_ratio`` 2.055 at fast and
        ``slow_delay`` 4.77 ns at slow. The fast-mode rows still hold
-       (``delay`` 3.12 ns at slow, ``delay_shift`` 0.029 ns).
+       (``delay`` 3.12 ns at slow, ``delay_shift`` 0.029 ns). With the
+       pull-up gate capacitors of commit cea4cca the CI run reads
+       ``slow_edge_ratio`` 2.055 at fast, ``slow_delay`` 4.83 ns at slow and
+       ``overlap`` 0.145 ns at fast.
    * - note
      - ``powerup_pad`` counts the pad net's own capacitance following the
        load and a step coupled at the replica switch-over, which no leg
@@ -346,8 +349,11 @@ Third review of the plan for the later modes
        collector (17.9 fF), now shielded (0.7 fF, step 0.09 to 0.13 mV),
        and ``signoff/legs.toml`` still passes. ``powerup_conduction`` read
        0.67 to 1.00 uA at tt, slow and fast and 1.086 uA at slow_cold in the CI
-       run of commit 35b57e9, so it is open on the pending list, with the
-       analysis of its worst window.
+       run of commit 35b57e9. Its worst window was the pull-up gates catching
+       up to VDDIO near 1.05 V on the first ramp, and a MIM capacitor from
+       each pull-up gate to VDDIO in the leg drivers now holds them closer.
+       In the CI run of commit cea4cca the row is met, 0.534 to 0.844 uA
+       (worst at slow_cold). Closed.
    * - note
      - The model's mismatch histograms disagreed with the transistor samples
        at fast and slow, and its fit read ``a_a`` and ``a_b`` to one 8 mV/V

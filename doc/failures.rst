@@ -249,7 +249,11 @@ A clean clone of commit 35b57e9 took 63 min 48 s and 27,570 s of CPU on an
 That release added the slow-mode burst to ``data``, the bisection searches of
 ``comparator`` and of the model benches and the second ngspice process of
 ``powerup``. No run of another commit was made on that machine, so the share
-of each addition was not measured.
+of each addition was not measured. A clean clone of commit cea4cca, which
+adds six capacitors to the leg drivers, took 81 min 19 s and 35,553 s of CPU
+on a machine of the same description in a later session, in which one
+calibration alone took 275 s of CPU, and 268 s on commit c506708 (the
+circuits of 35b57e9).
 
 Reset held low from time zero was no edge
 -----------------------------------------

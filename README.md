@@ -34,18 +34,16 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-25 at 08:15 (`.ci/run` on a clean clone of commit 35b57e9 with an
+2026-12-25 at 13:04 (`.ci/run` on a clean clone of commit cea4cca with an
 empty HOME), the run that `make test` makes. The drawn legs are simulated
 extracted (capacitance only) and every other block from its schematic;
 signoff's own row lines call such a run "schematic". The model rows are model
 figures with parameters from block simulations of the same run. The typical
 corner is beside the worst of the four corners (tt, slow, fast, slow_cold).
-That run ended SIGNOFF OPEN. Every row of the specification was met. Of the
-project's rows, `powerup_conduction` missed at slow_cold, and `powerup_pad`
-stayed unmet and was reported as an error, because its `out_of_reach` entries
-were text where signoff reads record files. Both rows are on
-`signoff/pending`, and the records are now files under `doc/attempts/`. All 5
-planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
+That run ended SIGNOFF OPEN. Every row of the specification and every row of
+the project but one was met. `powerup_pad` stayed unmet and is recorded as out
+of reach with four attempts under `doc/attempts/`, and it stands on
+`signoff/pending`. All 5 planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -57,14 +55,14 @@ planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
 | cycles from reset release to `done` | at most 40 | 18 | 18 |
 | code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
 | core-to-pad delay, worse edge | at most 4 ns | 2.45 ns | 3.12 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 51.02% | 51.37% (slow) |
+| duty cycle at 50 MHz | 45 to 55% | 50.80% | 51.02% (slow) |
 | extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.029 ns |
 | idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.026 uA | |
 | slow mode: edge over fast-mode edge | at least 2.0 | 2.51 | 2.055 (fast) |
-| slow mode: 20-80% edge | at most 4.0 ns | 2.78 ns | 3.56 ns (slow) |
-| slow mode: core-to-pad delay | at most 5.0 ns | 3.70 ns | 4.77 ns (slow) |
-| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.44%; 99.94% | 49.20% (fast); 99.32% (slow) |
-| base-gate gap, both modes and edges | at least 0.1 ns | 0.223 ns | 0.140 ns (fast) |
+| slow mode: 20-80% edge | at most 4.0 ns | 2.79 ns | 3.56 ns (slow) |
+| slow mode: core-to-pad delay | at most 5.0 ns | 3.75 ns | 4.83 ns (slow) |
+| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.14%; 99.94% | 49.02% (fast); 99.24% (slow) |
+| base-gate gap, both modes and edges | at least 0.1 ns | 0.235 ns | 0.145 ns (fast) |
 | model codes against one transistor calibration | at most 1 LSB | 0 | 0 |
 | model comparator input against the transistors', ten strobes | at most 2 mV | 0.087 mV | 0.346 mV (slow) |
 | drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
@@ -74,8 +72,8 @@ planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
 | routed violations of the search logic | 0 | 0 | |
 | `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.180 to 1.290 V |
 | VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
-| pad current before `done` (`powerup`) | at most 1 uA | 1.37 uA | 1.27 to 1.73 uA, unmet |
-| pad current less the pad net's C dV/dt, 100 ns windows (`powerup`) | at most 1 uA | 0.821 uA | 1.086 uA (slow_cold), unmet |
+| pad current before `done` (`powerup`) | at most 1 uA | 1.36 uA | 1.26 to 1.72 uA, unmet |
+| pad current less the pad net's C dV/dt, 100 ns windows (`powerup`) | at most 1 uA | 0.654 uA | 0.844 uA (slow_cold) |
 | legs off after VDD falls through 1.0 V while driving (`powerup`) | at most 1000 ns | 345 ns | 649 ns (slow) |
 | lowest `off` over VDDIO on a VDDIO ramp with VDD absent (`por_ramp`) | at least 0.9 | | 0.931 (fast) |
 | missing-clock timeout, clock stopped low and high (`clock_monitor`) | 0.5 to 5 us | | 1.02 us (fast) to 2.50 us |
@@ -104,8 +102,9 @@ make flow        # the search logic through the OpenROAD flow alone
 so the kit's models are loaded exactly as in sign-off. It runs one quiet
 calibration with the extracted legs and prints the `cal` figures (both codes,
 both impedances, `done` cycles and `cal_err`) with the rows that they judge at
-tt. It took 2 min 18 s of wall time and 136 s of CPU on an 8-core AMD EPYC
-machine (`nproc` 8), alone. `make test` is what CI runs (`.ci/run`, which
+tt. On an 8-core AMD EPYC machine (`nproc` 8), alone, it took 2 min 18 s of
+wall time and 136 s of CPU in one session and 4 min 34 s and 275 s in another
+(see Run time). `make test` is what CI runs (`.ci/run`, which
 installs what it needs first).
 
 ## Tools
@@ -202,10 +201,19 @@ same run differs by about 2.4 times between machines of one kind.
 
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
-| one calibration at tt with the extracted legs (`make sim`), alone | 8-core AMD EPYC | 2 min 18 s | 136 s | 0.95 GB |
-| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 35b57e9 with an empty HOME), with the slow-mode burst, the bisection comparator and model benches and the power-up AC run | 8-core AMD EPYC (`nproc` 8) | 63 min 48 s | 27,570 s | 1.0 GB |
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit cea4cca with an empty HOME) | 8-core AMD EPYC (`nproc` 8), session B | 81 min 19 s | 35,553 s | 1.0 GB |
+| one calibration at tt with the extracted legs (`make sim`), alone, commit cea4cca | the same, session B | 4 min 34 s | 275 s | 1.0 GB |
+| the same on commit c506708, which lacks the pull-up gate capacitors | the same, session B | 4 min 29 s | 268 s | |
+| CI on a clean clone of commit 35b57e9, with the slow-mode burst, the bisection comparator and model benches and the power-up AC run | 8-core AMD EPYC (`nproc` 8), session A | 63 min 48 s | 27,570 s | 1.0 GB |
+| one calibration at tt (`make sim`), alone, commit 35b57e9 | the same, session A | 2 min 18 s | 136 s | 0.95 GB |
 | CI on a clean clone of commit e203359, before those | another 8-core machine of the same kind | 27 min 10 s | 11,781 s | |
 | CI of commit e434956 | an 8-core machine | 64 min 24 s | 29,018 s | 0.9 GB |
+
+Sessions A and B ran on machines that `nproc` and `lscpu` describe alike. In
+session B one calibration took about twice the CPU time of session A, also on
+commit c506708, whose circuits are those of commit 35b57e9. The pull-up gate
+capacitors of commit cea4cca added about 3% (275 s against 268 s), so the
+longer CI run of session B is put down to the machine.
 
 CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
 `signoff/pending` records. The attempts and the analysis of what stays are in
