@@ -202,6 +202,7 @@ same run differs by about 2.4 times between machines of one kind.
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit cea4cca with an empty HOME) | 8-core AMD EPYC (`nproc` 8), session B | 81 min 19 s | 35,553 s | 1.0 GB |
+| CI, the same on commit d4dc59e (documents, pending text and one comment changed), started 1 h 47 min later | the same, session B | 62 min 51 s | 26,756 s | 1.0 GB |
 | one calibration at tt with the extracted legs (`make sim`), alone, commit cea4cca | the same, session B | 4 min 34 s | 275 s | 1.0 GB |
 | the same on commit c506708, which lacks the pull-up gate capacitors | the same, session B | 4 min 29 s | 268 s | |
 | CI on a clean clone of commit 35b57e9, with the slow-mode burst, the bisection comparator and model benches and the power-up AC run | 8-core AMD EPYC (`nproc` 8), session A | 63 min 48 s | 27,570 s | 1.0 GB |
@@ -213,7 +214,9 @@ Sessions A and B ran on machines that `nproc` and `lscpu` describe alike. In
 session B one calibration took about twice the CPU time of session A, also on
 commit c506708, whose circuits are those of commit 35b57e9. The pull-up gate
 capacitors of commit cea4cca added about 3% (275 s against 268 s), so the
-longer CI run of session B is put down to the machine.
+longer CI run of session B is put down to the machine. A second CI run later
+in session B, on the same circuits, took 62 min 51 s and gave the same figures,
+so the speed of one machine also varies within a session.
 
 CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
 `signoff/pending` records. The attempts and the analysis of what stays are in
