@@ -31,7 +31,7 @@ XNPF npf slowb VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={9*size} l=0.5 ad={0.29*
 XCPM VSSD pm VSSD VSSD sky130_fd_pr__pfet_g5v0d10v5 w={8*size} l=1 ad={0.29*8*size} as={0.29*8*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
 
 * Hold gp near VDDIO while VDDIO ramps
-* Without it gp rests at about 0.72 of VDDIO until XPPO conducts near 1 V, and closing that gap in under 100 ns couples about 80 fC through the legs onto the pad. hold is in fF per LSB (MIM, 2 fF/um2). The base driver takes 4, because slew_base drives its gate in slow mode, where the delay has little margin.
+* Without it gp rests at about 0.72 of VDDIO until XPPO conducts near 1 V, and closing that gap in under 100 ns couples about 80 fC through the legs onto the pad. hold is in fF per unit of size, like the widths (MIM, 2 fF/um2). The base driver takes 4, because slew_base drives its gate in slow mode, where the delay has little margin.
 XCGP VDDIO gp sky130_fd_pr__cap_mim_m3_1 w={sqrt(hold/2*size)} l={sqrt(hold/2*size)}
 
 * Gate pull-down with code and slow phase
