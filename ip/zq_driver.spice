@@ -1,24 +1,24 @@
 * ZQ-calibrated output driver
 
-.subckt zq_driver VDDIO VDD VSSA VSSD PAD ZQ din oe slew clk rst_n done cal_err
+.subckt zq_driver VDDIO VDD VSSA VSSD PAD ZQ din oe slew recal clk rst_n done cal_err busy
 + code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0
 
 * Search logic in Icarus
 * The bridges sit only between the logic and kit buffers, never between analog blocks.
-aclk_in [clk rst_n lost cmp] [clk_d rst_n_d clk_lost_d cmp_d] logic_in
+aclk_in [clk rst_n lost cmp recal_in oe_in] [clk_d rst_n_d clk_lost_d cmp_d recal_d oe_d] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-asearch [clk_d rst_n_d clk_lost_d cmp_d]
+asearch [clk_d rst_n_d clk_lost_d cmp_d recal_d oe_d]
 + [rpu4_d rpu3_d rpu2_d rpu1_d rpu0_d rpd4_d rpd3_d rpd2_d rpd1_d rpd0_d
 +  pu4_d pu3_d pu2_d pu1_d pu0_d pd4_d pd3_d pd2_d pd1_d pd0_d
-+  en_rpu1_d en_rpu2_d en_rpd_d en_div_d en_bias_d en_a_d en_b_d done_d cal_err_d] zq_search
++  en_rpu1_d en_rpu2_d en_rpd_d en_div_d en_bias_d en_a_d en_b_d done_d cal_err_d busy_d] zq_search
 .model zq_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zq_search.vvp"]
 alogic_out
 + [rpu4_d rpu3_d rpu2_d rpu1_d rpu0_d rpd4_d rpd3_d rpd2_d rpd1_d rpd0_d
 +  pu4_d pu3_d pu2_d pu1_d pu0_d pd4_d pd3_d pd2_d pd1_d pd0_d
-+  en_rpu1_d en_rpu2_d en_rpd_d en_div_d en_bias_d en_a_d en_b_d done_d cal_err_d]
++  en_rpu1_d en_rpu2_d en_rpd_d en_div_d en_bias_d en_a_d en_b_d done_d cal_err_d busy_d]
 + [rpu4_l rpu3_l rpu2_l rpu1_l rpu0_l rpd4_l rpd3_l rpd2_l rpd1_l rpd0_l
 +  pu4_l pu3_l pu2_l pu1_l pu0_l pd4_l pd3_l pd2_l pd1_l pd0_l
-+  en_rpu1_l en_rpu2_l en_rpd_l en_div_l en_bias_l en_a_l en_b_l done_l cal_err_l] logic_out
++  en_rpu1_l en_rpu2_l en_rpd_l en_div_l en_bias_l en_a_l en_b_l done_l cal_err_l busy_l] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * Buffer logic outputs
@@ -51,13 +51,16 @@ xbuf_en_a en_a_l VSSD VSSD VDD VDD en_a sky130_fd_sc_hd__buf_2
 xbuf_en_b en_b_l VSSD VSSD VDD VDD en_b sky130_fd_sc_hd__buf_2
 xbuf_done done_l VSSD VSSD VDD VDD done sky130_fd_sc_hd__buf_2
 xbuf_cal_err cal_err_l VSSD VSSD VDD VDD cal_err sky130_fd_sc_hd__buf_2
+xbuf_busy busy_l VSSD VSSD VDD VDD busy sky130_fd_sc_hd__buf_2
 
 * Gate output enable with done
 xoe_gate oe done VSSD VSSD VDD VDD drive sky130_fd_sc_hd__and2_2
 
-* Buffer clock and decision
+* Buffer clock, decision, request and output enable
 xbuf_clk clk VSSD VSSD VDD VDD strobe sky130_fd_sc_hd__buf_2
 xbuf_cmp decision VSSD VSSD VDD VDD cmp sky130_fd_sc_hd__buf_2
+xbuf_recal recal VSSD VSSD VDD VDD recal_in sky130_fd_sc_hd__buf_2
+xbuf_oe oe VSSD VSSD VDD VDD oe_in sky130_fd_sc_hd__buf_2
 
 * Detect a stopped clock
 * lost resets the search, which drops en_bias and so clears lost again.

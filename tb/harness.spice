@@ -3,7 +3,7 @@
 .include ../ip/legs.spice
 .include ../ip/zq_driver.spice
 
-.param ripple=0 bounce=0 zq_ohm=200 square_start=0 slew_rise=1
+.param ripple=0 bounce=0 zq_ohm=200 square_start=0 slew_rise=1 recal_at=1 recal_again=2
 
 * Ripple squares
 * square_fall steps up at every falling clock edge (150 ns, then every 100 ns), so the
@@ -27,6 +27,11 @@ rclk clk_source clk 50
 vslew slew_source 0 pwl(0 0 {slew_rise} 0 {slew_rise+0.5n} {vdd})
 rslew slew_source slew 50
 
+* Recalibration requests through 50 ohm, none unless the deck sets recal_at and recal_again within the run
+vrecal recal_source 0 pwl(0 0 {recal_at} 0 {recal_at+0.5n} {vdd} {recal_at+400n} {vdd} {recal_at+400.5n} 0
++ {recal_again} 0 {recal_again+0.5n} {vdd} {recal_again+400n} {vdd} {recal_again+400.5n} 0)
+rrecal recal_source recal 50
+
 * Reset through 50 ohm
 rrst rst_source rst_n 50
 
@@ -35,5 +40,5 @@ rzq zq 0 {zq_ohm}
 czq zq 0 2p
 
 * Driver
-xdut vddio vdd 0 vssd pad zq din oe slew clk rst_n done cal_err
+xdut vddio vdd 0 vssd pad zq din oe slew recal clk rst_n done cal_err busy
 + code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 zq_driver

@@ -42,8 +42,11 @@ vpad_sense pad bus_mid 0 ac 1
 vslew slew_source 0 0
 rslew slew_source slew 50
 
+* No recalibration request
+vrecal recal 0 0
+
 * Driver
-xdut vddio vdd 0 vssd pad zq din oe slew clk rst_n done cal_err
+xdut vddio vdd 0 vssd pad zq din oe slew recal clk rst_n done cal_err busy
 + code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 zq_driver
 
 .save v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(pad) v(xdut.off) v(xdut.mid) i(vvddio) i(vpad_sense)

@@ -16,8 +16,10 @@ module zq_search_logic_tb;
   logic       rst_n;
   logic       clk_lost;
   logic       cmp = 1'bx;
+  logic       recal = 1'b0;
+  logic       oe = 1'b0;
   logic [4:0] rpu_code, rpd_code, code_pu, code_pd;
-  logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err;
+  logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err, busy;
 
   zq_search dut (.*);
 
@@ -180,9 +182,9 @@ module zq_search_logic_tb;
   endtask
 
   task automatic expect_reset_state(string when);
-    logic [28:0] outputs;
+    logic [29:0] outputs;
     outputs = {rpu_code, rpd_code, code_pu, code_pd, en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b,
-               done, cal_err};
+               done, cal_err, busy};
     if (outputs !== '0) fail($sformatf("outputs %b %s", outputs, when));
   endtask
 

@@ -7,13 +7,15 @@ module zq_search_reset_tb;
   logic       rst_n;
   logic       clk_lost;
   logic       cmp;
+  logic       recal;
+  logic       oe;
   logic [4:0] rpu_code, rpd_code, code_pu, code_pd;
-  logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err;
+  logic       en_rpu1, en_rpu2, en_rpd, en_div, en_bias, en_a, en_b, done, cal_err, busy;
 
   zq_search dut (.*);
 
-  wire [28:0] outputs = {rpu_code, rpd_code, code_pu, code_pd, en_rpu1, en_rpu2, en_rpd,
-                         en_div, en_bias, en_a, en_b, done, cal_err};
+  wire [29:0] outputs = {rpu_code, rpd_code, code_pu, code_pd, en_rpu1, en_rpu2, en_rpd,
+                         en_div, en_bias, en_a, en_b, done, cal_err, busy};
 
   function automatic int unknown_bits();
     int count = 0;
