@@ -19,10 +19,16 @@ set_input_delay -clock clk -clock_fall -max 2.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports cmp]
 
 # Leave the reset and clock-monitor inputs untimed
-# Both assert at any time and only reach the release synchroniser, whose second
-# flop releases the search registers on the clock, so that path alone is timed.
+# Both assert at any time and only reach the release synchronisers, whose second
+# flops release the registers on the clock, so those paths alone are timed.
 set_input_delay -clock clk 0.0 [get_ports {rst_n clk_lost}]
 set_false_path -from [get_ports {rst_n clk_lost}]
+
+# Leave the request and output enable untimed
+# Both are asynchronous to clk and each reaches only the first flop of its
+# two-flop synchroniser.
+set_input_delay -clock clk 0.0 [get_ports {recal oe}]
+set_false_path -from [get_ports {recal oe}]
 
 # A code must reach its level shifter within 10 ns of the rising edge, so the
 # replica settles before the strobe.

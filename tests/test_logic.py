@@ -32,6 +32,17 @@ def test_cases_match_the_model():
     assert not stale, f"rerun scripts/gen_logic_cases.py: {stale}"
 
 
+def test_recal_cases_move_the_codes_and_fail_at_an_end():
+    generator = load_generator()
+    for name, conditions in generator.recal_cases().items():
+        start, moved, failing = (generator.search(p) for p in conditions)
+        assert (moved.code_pu, moved.code_pd) != (start.code_pu, start.code_pd), name
+        assert not start.cal_err and not moved.cal_err, name
+        assert {failing.code_pu, failing.code_pd} & {0, 31}, name
+    start, moved, _ = (generator.search(p) for p in generator.recal_cases()["recal_tt_every_bit"])
+    assert (start.code_pu ^ moved.code_pu, start.code_pd ^ moved.code_pd) == (31, 31)
+
+
 def test_offset_cases_sit_near_a_code_boundary():
     generator = load_generator()
     cases = generator.all_cases()
@@ -108,6 +119,23 @@ def test_logic_bench_fails_on_case_without_power_up_cycle(tmp_path, monkeypatch,
     assert "failures =" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("recal\n", "recalibration\n", 1),
+    lambda text: text.replace("cal_err 1\n", "cal_err 0\n"),
+    lambda text: text.rsplit("recal\n", 1)[0] + "end\n",
+    lambda text: text.replace("end\n", ""),
+])
+def test_logic_bench_fails_on_garbled_recal_case(tmp_path, monkeypatch, capsys, change):
+    case = change(fixture("logic_recal_tt_every_bit.txt"))
+    (tmp_path / "logic_recal_tt_every_bit.txt").write_text(case)
+    index = tmp_path / "logic_index.txt"
+    index.write_text(logic.HEADER + "\nlogic_recal_tt_every_bit.txt\n")
+    monkeypatch.setattr(logic, "CASE_INDEX", index)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic"]) != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
 def test_logic_bench_passes_the_search_logic(tmp_path, monkeypatch, capsys):
     print("running the logic bench on rtl/zq_search.sv")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -126,6 +154,20 @@ def test_logic_bench_catches_unflipped_keep_sense(tmp_path, monkeypatch, capsys)
     output = capsys.readouterr().out
     assert "failures = 0" not in output
     assert "failing case: tt_offset_b_pos" in output
+
+
+def test_logic_bench_catches_recalibration_that_ignores_oe(tmp_path, monkeypatch, capsys):
+    print("running the logic bench on the ignored oe abort fault")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/recal_abort_oe_ignored.patch")],
+                   cwd=tmp_path, check=True)
+    monkeypatch.setattr(logic, "RTL", tmp_path / "rtl" / "zq_search.sv")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic"]) == 0
+    output = capsys.readouterr().out
+    assert "failures = 0" not in output
+    assert "failing case: recal_tt_every_bit" in output
+    assert "failing case: tt\n" not in output
 
 
 def changed_logic(tmp_path, monkeypatch, old, new):

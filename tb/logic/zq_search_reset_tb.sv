@@ -23,7 +23,7 @@ module zq_search_reset_tb;
     return count;
   endfunction
 
-  // Assert reset with the clock, clock monitor and comparator still unknown
+  // Assert reset with every other input, recal and oe included, still unknown
   initial begin
     $display("output_bits = %0d", $bits(outputs));
     #100 $display("unknown_at_power_on = %0d", unknown_bits());
