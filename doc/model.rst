@@ -3,10 +3,11 @@ Calibration model
 
 The Python package ``model/`` follows the calibration as equations. You use it
 to predict the codes at a corner, to compare them with one transistor
-calibration, to follow the impedance over temperature at frozen codes and to
-draw mismatch histograms. Every parameter is taken from block simulations that
-the bench runs at the same corner, in its own folder, through the kit models
-and netlists that ``signoff`` supplies.
+calibration, to follow the impedance over temperature at frozen codes or with a
+new search at every temperature, and to draw mismatch histograms. Every
+parameter is taken from block simulations that the bench runs at the same
+corner, in its own folder, through the kit models and netlists that ``signoff``
+supplies.
 
 Equations
 ---------
@@ -46,6 +47,19 @@ The sub-leg conductance over temperature is the quadratic through its values at
 -40, 27 and 85 C. For ``drift_pct`` the codes are found at 27 C, held, and the
 main-leg impedance is followed from -40 to 85 C. The figure is the largest
 absolute change of either half.
+
+``drift_recal_pct`` follows the idle-window recalibration instead. Both
+figures are taken on a 1 C grid from -40 to 85 C. For ``drift_recal_pct`` the
+whole search is run again at every step, at the corner's VDDIO and with the
+same systematic offsets, and the main-leg impedance at that temperature is
+taken at the new codes. The figure is the largest absolute error of either
+half against the 50 ohm target (``R_ZQ / 4``), so it contains the rounding to a
+whole code, which ``drift_pct`` does not. The bench also prints
+each half (``drift_recal_pu_pct``, ``drift_recal_pd_pct``), the codes found at
+-40, 27 and 85 C (``recal_code_pu_m40c`` to ``recal_code_pd_85c``) and
+``recal_failed_searches``, the number of grid steps whose search ended at code 0
+or 31. The logic discards such a search and keeps the old codes, which the
+model does not follow, so the figure holds only while that count is zero.
 
 Parameters at run time
 ----------------------
@@ -99,8 +113,9 @@ repeated runs with other time steps move the threshold by up to 0.05 mV, so
 there the two terms are known to about 0.3 mV/V only. The ``model`` bench also
 runs one quiet calibration of the whole driver on ``tb/harness.spice``
 (``cal/``) and prints the model's codes, the transistors' codes,
-``code_error_lsb`` and ``drift_pct``. It reads the comparator input (ZQ less the
-upper tap, or the midpoint less the lower tap) from that run just before each
+``code_error_lsb``, ``drift_pct`` and ``drift_recal_pct`` (row ``drift_recal``,
+at most 7%, a stretch row). It reads the comparator input (ZQ less the upper
+tap, or the midpoint less the lower tap) from that run just before each
 of the ten strobes and prints the largest difference from the model's input at
 the same trial code as ``model_margin_mv`` (row ``model_margin``, at most
 2 mV). The model with
@@ -156,7 +171,12 @@ before the midpoint strap of the legs was shielded and the slow mode added. Taps
 figures come from the schematic blocks, sub-leg figures from the extracted
 legs, codes and comparator inputs of the transistors from one quiet
 calibration of the whole driver with the extracted legs, and the remaining rows
-from the model. The CI run gives the figures of record.
+from the model. The rows of the recalibrated codes and ``drift_recal`` come
+from later runs of ``signoff sim signoff/zq_driver.toml model --corner CORNER
+--samples 0`` on commit ec9c5c6 with the recalibration added to the model
+(schematic blocks, extracted legs, model). Those runs gave the same codes,
+``model_margin_mv`` and ``drift_pct`` as the table. No search on the grid ended
+at code 0 or 31. The CI run gives the figures of record.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +262,31 @@ from the model. The CI run gives the figures of record.
      - 7.54
      - 7.36
      - 6.91
+   * - codes recalibrated at -40, 27, 85 C, pull-up
+     - 14, 16, 18
+     - 18, 20, 22
+     - 11, 12, 14
+     - 17, 19, 21
+   * - codes recalibrated at -40, 27, 85 C, pull-down
+     - 14, 16, 18
+     - 18, 20, 22
+     - 11, 12, 14
+     - 17, 19, 22
+   * - ``drift_recal_pu_pct``
+     - 2.07
+     - 1.66
+     - 2.55
+     - 1.70
+   * - ``drift_recal_pd_pct``
+     - 2.72
+     - 2.78
+     - 3.91
+     - 3.20
+   * - ``drift_recal_pct``
+     - 2.72
+     - 2.78
+     - 3.91
+     - 3.20
 
 At fast the last pull-up decision sees +0.119 mV in the transistors and in the
 model, against a threshold of 0.124 mV, so the quiet calibration sits 5 uV from
@@ -251,10 +296,11 @@ the boundary between codes 10 and 11. At slow the last pull-down decision sees
 .. figure:: model_drift.png
    :width: 100%
 
-   Impedance after calibration at 27 C (model), with the main-leg resistance of
-   the extracted legs from the same DC run scaled to the frozen code. Drawn by
-   ``python3 scripts/plot_model.py`` from the logs of the four ``model`` runs in
-   the table above.
+   Impedance after calibration at 27 C (model, solid), with the main-leg
+   resistance of the extracted legs from the same DC run scaled to the frozen
+   code, and with a new search at every 1 C (model, dashed). Drawn by
+   ``python3 scripts/plot_model.py`` from the logs of the four ``model`` runs on
+   commit ec9c5c6 with the recalibration added.
 
 The histograms below come from ``make histograms`` (``python3 -m
 model.histograms``, seed 20261224, 10,000 samples a corner), run with the same

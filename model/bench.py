@@ -10,8 +10,8 @@ from zqpad.waveform import WaveformError, crossings, value_at
 
 from . import blocks
 from .blocks import SimulationError
-from .equations import (BITS, CALIBRATION_TEMPERATURE, TEMPERATURES, TRIAL, Parameters, conductance_at, drift,
-                        midpoint_voltage, replica_conductance, search, zq_voltage)
+from .equations import (BITS, CALIBRATION_TEMPERATURE, TEMPERATURES, TOP_CODE, TRIAL, Parameters, conductance_at, drift,
+                        drift_recal, midpoint_voltage, replica_conductance, search, zq_voltage)
 
 R_ZQ = 200.0
 STROBE_LEAD = 1e-9
@@ -20,6 +20,10 @@ INPUTS = {"pu": ("v(zq)", "v(xdut.tap_hi)", "xdut.rpu"), "pd": ("v(xdut.mid)", "
 
 def corner_conductance(points, temperature):
     return conductance_at(temperature, points)
+
+
+def temperature_label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
 def main_points(fit, half):
@@ -98,7 +102,7 @@ def print_fit(corner, fit, comparator):
     }
     for half in ("pu", "pd"):
         for temperature in TEMPERATURES:
-            label = f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+            label = temperature_label(temperature)
             figures[f"g_sub_{half}_{label}c_us"] = fit[f"g_{half}"][temperature] * 1e6
             figures[f"r_main_{half}_31_{label}c_ohm"] = fit[f"r_main_{half}"][temperature]
         figures[f"g_sub_{half}_us"] = conductance_at(corner.temp, fit[f"g_{half}"]) * 1e6
@@ -137,6 +141,18 @@ def model_figures(corner, fit, comparator, transistors):
     frozen = search(parameters(fit, corner.vddio, CALIBRATION_TEMPERATURE, offsets))
     _, drift_pu = drift(frozen.code_pu, main_points(fit, "pu"))
     _, drift_pd = drift(frozen.code_pd, main_points(fit, "pd"))
+
+    # Search again at every temperature with the same offsets
+    replica = {"pu": fit["g_pu"], "pd": fit["g_pd"]}
+    main = {"pu": main_points(fit, "pu"), "pd": main_points(fit, "pd")}
+    curve, recal = drift_recal(parameters(fit, corner.vddio, CALIBRATION_TEMPERATURE, offsets), replica, main)
+    recal_codes = {}
+    for temperature, code_pu, code_pd, _, _ in curve:
+        if temperature in TEMPERATURES:
+            recal_codes[f"recal_code_pu_{temperature_label(temperature)}c"] = code_pu
+            recal_codes[f"recal_code_pd_{temperature_label(temperature)}c"] = code_pd
+    failed = sum(1 for _, code_pu, code_pd, _, _ in curve if {code_pu, code_pd} & {0, TOP_CODE})
+
     return {
         "model_code_pu": model.code_pu, "model_code_pd": model.code_pd, "model_cal_err": int(model.cal_err),
         "model_done_cycles": model.done_cycles,
@@ -145,6 +161,10 @@ def model_figures(corner, fit, comparator, transistors):
         "code_error_lsb": error,
         "frozen_code_pu": frozen.code_pu, "frozen_code_pd": frozen.code_pd,
         "drift_pu_pct": drift_pu, "drift_pd_pct": drift_pd, "drift_pct": max(drift_pu, drift_pd),
+        "drift_recal_pu_pct": recal["pu"], "drift_recal_pd_pct": recal["pd"],
+        "drift_recal_pct": max(recal["pu"], recal["pd"]),
+        **recal_codes,
+        "recal_failed_searches": failed,
     }
 
 

@@ -1,6 +1,6 @@
 """Calibration equations"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 BASE_LSB = 12
 BITS = 5
@@ -162,13 +162,17 @@ def conductance_at(temperature: float, points: dict) -> float:
     return total
 
 
+def temperature_grid(points: dict, steps: int = 125):
+    """Equal steps from the lowest to the highest temperature of the points, 1 C over -40 to 85 C."""
+    low, high = min(points), max(points)
+    return [low + (high - low) * index / steps for index in range(steps + 1)]
+
+
 def drift(code: int, points: dict, e_ratio: float = 0.0, steps: int = 125):
     """Impedance over -40 to 85 C at a code frozen at 27 C, and the largest change in percent."""
-    low, high = min(points), max(points)
     reference = impedance(code, conductance_at(CALIBRATION_TEMPERATURE, points), e_ratio)
     curve = []
-    for index in range(steps + 1):
-        temperature = low + (high - low) * index / steps
+    for temperature in temperature_grid(points, steps):
         curve.append((temperature, impedance(code, conductance_at(temperature, points), e_ratio)))
     worst = max(abs(value / reference - 1.0) for _, value in curve) * 100.0
     return curve, worst
@@ -180,3 +184,25 @@ def drift_pct(p27: Parameters, points_pu: dict, points_pd: dict) -> float:
     _, pull_up = drift(result.code_pu, points_pu, p27.e_ratio)
     _, pull_down = drift(result.code_pd, points_pd, p27.e_ratio)
     return max(pull_up, pull_down)
+
+
+def drift_recal(p: Parameters, replica: dict, main: dict, steps: int = 125):
+    """Impedance error of each half over -40 to 85 C with a new search at every temperature.
+
+    replica and main hold the sub-leg conductance points of each half ("pu", "pd"). The curve holds
+    (temperature, code_pu, code_pd, error_pu, error_pd), and the errors are in percent of R_ZQ / 4.
+    """
+    temperatures = set(main["pu"])
+    if any(set(points) != temperatures for points in (replica["pu"], replica["pd"], main["pd"])):
+        raise ValueError("replica and main conductance points must share their temperatures")
+    target = p.r_zq / MAIN_PER_REPLICA
+    curve = []
+    for temperature in temperature_grid(main["pu"], steps):
+        # Search at this temperature, then drive the main legs with the new codes
+        found = search(replace(p, g_sub=conductance_at(temperature, replica["pu"]),
+                               g_sub_pd=conductance_at(temperature, replica["pd"])))
+        error_pu = impedance(found.code_pu, conductance_at(temperature, main["pu"])) / target - 1.0
+        error_pd = impedance(found.code_pd, conductance_at(temperature, main["pd"])) / target - 1.0
+        curve.append((temperature, found.code_pu, found.code_pd, error_pu * 100.0, error_pd * 100.0))
+    worst = {"pu": max(abs(row[3]) for row in curve), "pd": max(abs(row[4]) for row in curve)}
+    return curve, worst

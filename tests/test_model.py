@@ -7,8 +7,8 @@ import pytest
 
 from model import bench, blocks
 from model.blocks import SimulationError
-from model.equations import (Parameters, conductance_at, drift, impedance, main_conductance, midpoint_voltage, pull_down_keep,
-                             pull_up_keep, replica_conductance, search, zq_voltage)
+from model.equations import (Parameters, conductance_at, drift, drift_recal, impedance, main_conductance, midpoint_voltage,
+                             pull_down_keep, pull_up_keep, replica_conductance, search, zq_voltage)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_search.txt"
 G_SUB = 1 / 5600
@@ -122,6 +122,39 @@ def test_drift_known_answer():
     assert curve[0][0] == -40.0 and curve[-1][0] == 85.0
 
 
+# Place code 16 at 28.5 sub-legs per 200 ohm, with a lower tap that keeps the pull-down at the pull-up's code
+G_RECAL = 1 / (200 * 28.5)
+RECAL = Parameters(vddio=VDDIO, r_zq=200, g_sub=G_RECAL, k_hi=0.5, k_lo=0.495)
+FLAT = {-40.0: G_RECAL, 27.0: G_RECAL, 85.0: G_RECAL}
+SCALED = {-40.0: 1.1 * G_RECAL, 27.0: G_RECAL, 85.0: 0.9 * G_RECAL}
+SKEWED = {-40.0: 1.25 * G_RECAL, 27.0: G_RECAL, 85.0: 0.95 * G_RECAL}
+
+
+def test_drift_recal_known_answer():
+    # Steady replicas hold code 16, so the error follows the main legs alone, worst at -40 C
+    curve, worst = drift_recal(RECAL, {"pu": FLAT, "pd": FLAT}, {"pu": SKEWED, "pd": SKEWED})
+    assert {(code_pu, code_pd) for _, code_pu, code_pd, _, _ in curve} == {(16, 16)}
+    assert worst["pu"] == pytest.approx(100 * (1 - 28.5 / 35), rel=1e-9)
+    assert curve[-1][3] == pytest.approx(100 * (28.5 / 26.6 - 1), rel=1e-9)
+
+    # Replicas that follow the main legs move the codes to 13 and 19
+    curve, worst = drift_recal(RECAL, {"pu": SCALED, "pd": SCALED}, {"pu": SCALED, "pd": SCALED})
+    rows = {row[0]: row[1:] for row in curve}
+    assert rows[-40.0] == pytest.approx((13, 13, 100 * (28.5 / 27.5 - 1), 100 * (28.5 / 27.5 - 1)), rel=1e-9)
+    assert rows[27.0] == pytest.approx((16, 16, 100 * (28.5 / 28 - 1), 100 * (28.5 / 28 - 1)), rel=1e-9)
+    assert rows[85.0] == pytest.approx((19, 19, 100 * (28.5 / 27.9 - 1), 100 * (28.5 / 27.9 - 1)), rel=1e-9)
+    assert 3.6 < worst["pu"] < 100 * 1.1 / (28.5 - 1.1)
+
+
+def test_drift_recal_rejects_missing_or_unmatched_points():
+    two = {27.0: G_RECAL, 85.0: 0.9 * G_RECAL}
+    with pytest.raises(ValueError):
+        drift_recal(RECAL, {"pu": two, "pd": two}, {"pu": two, "pd": two})
+    with pytest.raises(ValueError):
+        drift_recal(RECAL, {"pu": FLAT, "pd": {-40.0: G_RECAL, 25.0: G_RECAL, 85.0: G_RECAL}},
+                    {"pu": FLAT, "pd": FLAT})
+
+
 # ---------------------------------------------------------------- block outputs
 
 LEGS_LOG = "\n".join(
@@ -233,6 +266,31 @@ def test_code_error_takes_the_worse_code(transistors, error):
     assert (figures["model_code_pu"], figures["model_code_pd"]) == (16, 15)
     assert figures["code_error_lsb"] == error
     assert figures["drift_pct"] == pytest.approx(100 * (1 / 0.9 - 1), rel=1e-6)
+    assert (figures["recal_code_pu_m40c"], figures["recal_code_pu_27c"], figures["recal_code_pu_85c"]) == (13, 16, 19)
+
+
+def recal_fit(e_ratio_pu, e_ratio_pd):
+    """Steady replica sub-legs at code 16, with a ratio error over temperature on each half's main legs."""
+    fit = {"k_hi": 0.5, "k_lo": 0.495, "bias": {"pu": (0.0, 0.0), "pd": (0.0, 0.0)}}
+    for half, e_ratio in (("pu", e_ratio_pu), ("pd", e_ratio_pd)):
+        fit[f"g_{half}"] = dict(FLAT)
+        fit[f"e_ratio_{half}"] = dict(zip(FLAT, e_ratio))
+    return fit
+
+
+@pytest.mark.parametrize("e_ratio_pu, e_ratio_pd, error_pu, error_pd", [
+    ((0.25, 0.0, -0.05), (0.0, 0.0, 0.0), 100 * (1 - 28.5 / 35), 100 * (28.5 / 28 - 1)),
+    ((0.0, 0.0, 0.0), (0.25, 0.0, -0.05), 100 * (28.5 / 28 - 1), 100 * (1 - 28.5 / 35)),
+])
+def test_drift_recal_takes_the_worse_half(e_ratio_pu, e_ratio_pd, error_pu, error_pd):
+    corner = blocks.Corner("tt", 1.8, 3.3, 27.0, "header", "netlist")
+    transistors = {"code_pu": 16, "code_pd": 16, "done_cycles": 18}
+    figures = bench.model_figures(corner, recal_fit(e_ratio_pu, e_ratio_pd), {"v_os_a": 0.0, "v_os_b": 0.0},
+                                  transistors)
+    assert figures["drift_recal_pu_pct"] == pytest.approx(error_pu, rel=1e-9)
+    assert figures["drift_recal_pd_pct"] == pytest.approx(error_pd, rel=1e-9)
+    assert figures["drift_recal_pct"] == pytest.approx(100 * (1 - 28.5 / 35), rel=1e-9)
+    assert figures["recal_failed_searches"] == 0
 
 
 # ---------------------------------------------------------------- thresholds
