@@ -4,6 +4,7 @@
 .include ../ip/zq_driver.spice
 
 .param ripple=0 bounce=0 zq_ohm=200 square_start=0 slew_rise=1 recal_at=1 recal_again=2
+.param vddio_move=0 vddio_move_at=1 vddio_ramp=1u
 
 * Ripple squares
 * square_fall steps up at every falling clock edge (150 ns, then every 100 ns), so the
@@ -14,8 +15,9 @@ vsquare_fall square_fall 0 pulse(0 1 {150n+square_start} 0.5n 0.5n 9.5n 20n)
 vsquare_rise square_rise 0 pulse(0 1 {140n+square_start} 0.5n 0.5n 9.5n 20n)
 
 * Supplies with ripple and bounce
-* The deck sets gate_rise and gate_fall to 1 where the squares act.
-vvddio vddio 0 {vddio}
+* The deck sets gate_rise and gate_fall to 1 where the squares act. VDDIO ramps by vddio_move
+* over vddio_ramp from vddio_move_at, which the default puts beyond any run.
+vvddio vddio 0 dc {vddio} pwl(0 {vddio} {vddio_move_at} {vddio} {vddio_move_at+vddio_ramp} {vddio+vddio_move})
 bvdd vdd 0 v={vdd} - {ripple}*(v(square_rise)*v(gate_rise) + v(square_fall)*v(gate_fall))
 bvssd vssd 0 v={bounce}*(v(square_rise)*v(gate_rise) + v(square_fall)*v(gate_fall))
 
