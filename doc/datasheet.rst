@@ -114,6 +114,11 @@ Ports
      - VDD
      - Edge rate, static: low for fast edges, high for slow edges. Change it
        only while ``oe`` is low.
+   * - ``recal``
+     - input
+     - VDD
+     - Recalibration request, a rising edge taken while ``done`` is high, no
+       search runs and ``oe`` is low. Hold ``oe`` low until ``busy`` falls.
    * - ``clk``
      - input
      - VDD
@@ -130,11 +135,15 @@ Ports
    * - ``cal_err``
      - output
      - VDD
-     - A search ended at code 0 or 31
+     - The last completed search ended at code 0 or 31
+   * - ``busy``
+     - output
+     - VDD
+     - A recalibration runs
    * - ``code_pu[4:0]``, ``code_pd[4:0]``
      - output
      - VDD
-     - Final codes, valid while ``done`` is high
+     - Codes on the main legs, valid while ``done`` is high
 
 Operation
 ---------
@@ -186,11 +195,13 @@ Done and calibration error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When ``done`` rises, ``code_pu`` and ``code_pd`` hold the final codes and the
-main legs use them until the next reset. ``cal_err`` rises with ``done`` when
-either search ended at code 0 or 31. That happens when the ZQ resistor is open
-or shorted to VSSA, and the testbench ``zq_fault`` checks both cases at tt. The
-codes still reach the legs, so the pad is driven at the end of its range. Treat
-``cal_err`` as a board fault.
+main legs use them until the next reset or recalibration. ``cal_err`` rises
+with ``done`` when either search ended at code 0 or 31. That happens when the
+ZQ resistor is open or shorted to VSSA, and the testbench ``zq_fault`` checks
+both cases at tt. The start-up codes still reach the legs, so the pad is driven
+at the end of its range. Treat ``cal_err`` as a board fault. After a
+recalibration ``cal_err`` tells whether the last completed search ended at
+code 0 or 31 (see Recalibration).
 
 Data
 ~~~~
@@ -217,10 +228,157 @@ testbench. While VDD is absent ``por`` forces the fast mode.
 Recalibration
 ~~~~~~~~~~~~~
 
-A pulse on ``rst_n`` runs a new calibration. The pad is at high impedance from
-the reset until ``done`` rises again, 18 cycles later. The codes do not follow
-temperature or VDDIO after calibration. Recalibration in idle windows is not
-part of this release.
+The codes are set against the VDDIO and temperature of their search. To follow
+a later change, request a recalibration in an idle window of the port, as a DDR
+controller schedules its short ZQ calibration:
+
+1. Take ``oe`` low.
+2. Raise ``recal`` and hold it high for at least two clock periods.
+3. Keep ``oe`` low until ``busy`` falls. It falls on the 18th rising clock
+   edge, counting the first that sees ``recal`` high, 1.7 us after that edge.
+
+The logic takes a request on a rising edge of ``recal``, seen through a
+two-flop synchroniser, while ``done`` is high, no search runs and its own
+synchronised copy of ``oe`` is low. ``busy`` then rises and the start-up
+sequence runs on the replicas alone. The main legs, ``done`` and the code pins
+keep their values. On the edge after the pull-down search both new codes load
+into the main registers together and ``busy`` falls. The pad is at high
+impedance for the whole window, so its own edges never reach the comparator.
+A request while ``oe`` is high, while ``done`` is low or while a search runs is
+ignored, and only a new rising edge of ``recal`` is a new request, so take
+``recal`` low for two clock periods between requests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Event during a recalibration
+     - Result
+   * - Both codes end between 1 and 30
+     - The new codes drive the legs, ``cal_err`` falls, ``busy`` falls
+   * - A code ends at 0 or 31
+     - The search is discarded and the legs keep their codes. ``cal_err``
+       rises and ``busy`` falls.
+   * - ``oe`` rises
+     - The search ends on the third rising clock edge after ``oe`` rises.
+       Replicas, divider and
+       comparator turn off, ``busy`` falls, and the codes, ``done`` and
+       ``cal_err`` are kept.
+   * - ``clk`` stops
+     - The clock monitor ends the search after 1.0 to 2.5 us, with the same
+       result as ``oe`` rising. The logic then waits for a new request.
+   * - ``rst_n`` falls
+     - Everything resets, and the release starts a full calibration with the
+       pad at high impedance until ``done``.
+
+A pad whose ``oe`` never falls, such as a chip select or a clock, can be
+recalibrated only by a reset.
+
+If the core breaks the protocol and raises ``oe`` within the last two clock
+periods of the search, the synchroniser has not yet seen it and the transfer
+goes ahead under a driven pad. The level shifters pass the ten bits to the legs
+with a skew estimated at about 1 ns, so one edge in that nanosecond can be driven
+through a mixed code, anywhere from 33 ohm (code 31) to 117 ohm (code 0) at tt
+in a step from 01111 to 10000. The last decisions of that search also see the
+pad's own switching, estimated at up to one LSB. ``oe`` raised earlier in the
+search only ends it, and the pad is then driven with the codes it already had.
+
+The ``recal`` testbench calibrates at the corner's VDDIO, measures both halves
+with the pad held at VDDIO/2, moves VDDIO by 0.3 V within its range (down from
+3.3 and 3.6 V, up from 3.0 V), measures again, requests a recalibration with
+``oe`` low and measures a third time. A second request is then aborted by
+raising ``oe`` in its pull-up search, and the pad drives 50 MHz data into 10 pF
+from there on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (``recal`` testbench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - VDDIO at start-up, then moved to
+     -
+     - 3.3, 3.0 V
+     - 3.0, 3.3 V
+     - 3.6, 3.3 V
+     - 3.6, 3.3 V
+   * - codes at start-up, pull-up and pull-down
+     -
+     - 16, 16
+     - 22, 22
+     - 11, 11
+     - 17, 17
+   * - impedance at start-up (ohm)
+     -
+     - 50.02, 50.00
+     - 49.76, 50.26
+     - 49.15, 49.10
+     - 49.78, 49.63
+   * - impedance at the moved VDDIO (ohm)
+     -
+     - 51.18, 50.92
+     - 48.59, 49.20
+     - 49.94, 49.65
+     - 50.52, 50.16
+   * - ``recal_drift``, the worse half (%)
+     - reported
+     - +2.35
+     - -2.82
+     - -0.71
+     - +1.05
+   * - codes after the recalibration
+     -
+     - 17, 17
+     - 21, 22
+     - 11, 11
+     - 17, 17
+   * - ``recal_impedance``, the worse half (ohm)
+     - 42.5 to 57.5
+     - 49.16
+     - 49.20
+     - 49.65
+     - 50.52
+   * - ``recal_cycles``
+     - 24 or less
+     - 18
+     - 18
+     - 18
+     - 18
+   * - ``recal_abort``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The figures come from ``signoff sim signoff/zq_driver.toml recal --corner
+CORNER --samples 0`` on the circuits and logic of commit 500ccd4 (schematic,
+legs extracted). A 0.3 V move changes the impedance by less than 3%, because
+78% of each sub-leg is ballast resistor, so at fast and slow_cold the search
+found the codes it already had. In every run ``busy`` fell on the third rising
+clock edge after ``oe`` rose in the aborted search, and the data
+burst that followed swung over 99.99% of VDDIO. The run ends 60 ns after the
+abort, so a search that ignored the abort would show as ``busy`` never
+falling, which the testbench reports as a failure. Over temperature the model
+gives the error of a driver recalibrated at every 1 C from -40 to 85 C
+(``drift_recal``, a stretch row of at most 7%): 2.72% at tt and at most 3.91%
+(fast), against 6.91 to 7.54% with the codes frozen at 27 C (model, runs of
+``signoff sim signoff/zq_driver.toml model`` at the four corners with the
+recalibration added to the model, as the calibration model's description
+lists them).
+
+.. figure:: recal.png
+   :width: 100%
+
+A recalibration at tt (``recal`` testbench, schematic with the legs
+   extracted, same run as the table). VDDIO falls from 3.3 to 3.0 V, the
+   request is taken with ``oe`` low, both codes move from 16 to 17 on one
+   edge, and a second request is aborted when ``oe`` rises for data. Drawn by
+   ``python3 scripts/plot_recal.py``.
 
 Stopped clock
 ~~~~~~~~~~~~~
@@ -228,13 +386,15 @@ Stopped clock
 If ``clk`` stops while the search runs, the clock monitor raises its ``lost``
 flag after 1.0 to 2.5 us (block testbench ``clock_monitor``, schematic, over
 the corners and crossings), whether the clock stopped high or low. ``lost``
-resets the search like ``rst_n``, so every replica, the divider and the
-comparator turn off and ``done`` stays low. The monitor runs only while the
-search has its bias enabled, so a clock that stops after ``done`` leaves the
-codes in place. When the clock returns, a new calibration starts two edges
-later and ``done`` rises on the 18th edge. Keep the clock running until
-``done`` rises, because the replicas draw about 8 mA from VDDIO until the
-monitor times out.
+resets the search registers, so every replica, the divider and the comparator
+turn off. It leaves ``done``, the main codes and ``cal_err`` alone, which only
+``rst_n`` resets. In the start-up calibration ``done`` is still low, so a new
+calibration starts two edges after the clock returns and ``done`` rises on the
+18th edge. A recalibration that loses its clock is ended as if ``oe`` had
+risen, and the logic waits for a new request. The monitor runs only while the
+search has its bias enabled, so a clock that stops between searches changes
+nothing. Keep the clock running until ``done`` rises or ``busy`` falls,
+because the replicas draw about 8 mA from VDDIO until the monitor times out.
 
 Power-up
 --------
@@ -462,8 +622,10 @@ strobes (row ``model_margin``, at most 2 mV).
 .. figure:: model_drift.png
    :width: 100%
 
-   Impedance against temperature at the codes frozen at 27 C (model, run:
-   ``python3 scripts/plot_model.py``).
+   Impedance against temperature at the codes frozen at 27 C (solid) and with
+   a new search at every 1 C (dashed), model, drawn by
+   ``python3 scripts/plot_model.py`` from the four ``model`` runs that the
+   calibration model's description names.
 
 Layout of the legs
 ~~~~~~~~~~~~~~~~~~
@@ -615,7 +777,10 @@ run ended SIGNOFF OPEN. Every row of the specification was met, and all five
 planted faults were caught. Of the project's rows only ``powerup_pad`` is
 open, recorded as out of reach (see Open rows). The legs' own sign-off ended
 SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above
-come from the separate ``signoff sim`` runs of ``make datasheet``.
+come from the separate ``signoff sim`` runs of ``make datasheet``. The rows of
+the recalibration come from ``signoff sim`` runs of ``recal`` and ``model`` at
+the four corners on the circuits of commit 500ccd4 (see Recalibration), before
+their first CI run.
 
 .. list-table::
    :header-rows: 1
@@ -705,6 +870,26 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - at most 12% (stretch)
      - 7.36%
      - 7.54% (slow)
+   * - Error from -40 to 85 C, recalibrated at every 1 C (model, ``signoff sim`` runs of ``model``)
+     - at most 7% (stretch)
+     - 2.72%
+     - 3.91% (fast)
+   * - Recalibration at VDDIO moved by 0.3 V, the worse half (``signoff sim`` runs of ``recal``)
+     - 42.5 to 57.5 ohm
+     - 49.16 ohm
+     - 50.52 ohm (slow_cold)
+   * - Error before that recalibration (``recal``, reported)
+     - none
+     - +2.35%
+     - -2.82% (slow)
+   * - Rising edges from the request to ``busy`` falling (``recal``)
+     - at most 24
+     - 18
+     - 18
+   * - Code bits changed by an aborted request, and ``done`` low after start-up (``recal``)
+     - 0
+     - 0
+     - 0
    * - Pad current before done (powerup)
      - at most 1 uA
      - 1.36 uA
@@ -780,10 +965,6 @@ These rows are unmet or not built in this release. Each stands in
        64 min 24 s and 29,018 CPU-s, and a clean clone of commit e203359 took
        27 min 10 s and 11,781 CPU-s on another 8-core machine of the same
        kind. Run times differ by about 2.4 times between such machines.
-   * - ``idle_recalibration``
-     - not built
-     - the ``recal`` request, ``busy`` output and abort rules of the search
-       logic, with their testbench and rows, are the next part to be built.
    * - ``vddio_valid``, ``vddio_ramp``
      - not built
      - a VDDIO-valid detector needs a reference that does not follow VDD. Until

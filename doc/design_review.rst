@@ -336,6 +336,46 @@ Third review of the plan for the later modes
        pull-up gate capacitors of commit cea4cca the CI run reads
        ``slow_edge_ratio`` 2.055 at fast, ``slow_delay`` 4.83 ns at slow and
        ``overlap`` 0.145 ns at fast.
+   * - 3.2
+     - A background recalibration whose transfer waits for a synchronised
+       ``oe`` low for two edges can load new codes 90 to 190 ns into live data
+       when ``oe`` is low between two edges only, and a step from 01111 to
+       10000 can pass through code 0 (117 ohm) or 31 (33 ohm) in the
+       shifters' skew. A hold figure counted against the synchronised ``oe``
+       reads 0 by construction.
+     - medium
+     - The whole recalibration runs in an idle window. The core requests it
+       with ``oe`` low and holds ``oe`` low until ``busy`` falls. A
+       synchronised ``oe`` high or ``lost`` aborts the search and keeps the
+       codes, all ten bits load on one edge, and the datasheet states the
+       nanosecond of shifter skew that a breach of the protocol exposes.
+     - The ``recal`` testbench requests a recalibration with ``oe`` low
+       after moving VDDIO by 0.3 V and aborts a second request by raising
+       ``oe``. ``recal_impedance`` read 49.16 to 50.52 ohm, ``recal_cycles``
+       18 and ``recal_abort`` 0 at the four corners, and ``busy`` fell on the
+       third rising clock edge after ``oe`` rose (``signoff sim`` runs of
+       ``recal`` on commit 500ccd4, legs extracted). The logic bench checks
+       the aborts on ``oe`` in settling, in each search phase and on the
+       transfer edge, the abort on ``lost`` and a one-edge transfer of all
+       ten bits, with 0 failures in 14 cases. The planted
+       ``recal_abort_oe_ignored`` fault made 940 failures in the logic bench
+       run on a patched copy. The datasheet states the protocol and the
+       nanosecond of shifter skew under a breach.
+   * - 3.5
+     - A search that runs while the pad switches sees each edge's charge on
+       the VDDIO decoupling and the package ringing through the taps, about
+       10 mV at the comparator for one pad and 15 to 40 mV for a quad write
+       (0.25 to 1 LSB).
+     - medium
+     - The recalibration runs with the pad at high impedance (3.2). Other
+       pads on the ring are what the ripple and bounce of the ``cal`` and
+       ``ripple`` testbenches stand for.
+     - Every ``recal`` run holds ``oe`` low from before the request until
+       ``busy`` falls, so the pad is at high impedance through each search
+       that loads codes. The ``ripple`` and ``cal`` testbenches run as
+       before. The aborted search of the ``recal`` testbench is the only one
+       that sees the pad switch, and it loads nothing. No testbench runs a
+       search beside other switching pads on the ring.
    * - note
      - ``powerup_pad`` counts the pad net's own capacitance following the
        load and a step coupled at the replica switch-over, which no leg

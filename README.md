@@ -133,9 +133,11 @@ installs what it needs first).
 | ZQ | analog | VDDIO | 200 ohm 1% to VSSA on the board |
 | din, oe | input | VDD | data and output enable; the pad is driven only after `done` |
 | slew | input | VDD | edge rate, static: 0 fast, 1 slow; change it only while `oe` is low |
+| recal | input | VDD | recalibration request, a rising edge taken while `done` is high, no search runs and `oe` is low; hold `oe` low until `busy` falls |
 | clk, rst_n | input | VDD | 10 MHz calibration clock; active-low reset, asserted asynchronously |
-| done, cal_err | output | VDD | calibration finished; a search ended at code 0 or 31 |
-| code_pu[4:0], code_pd[4:0] | output | VDD | final codes |
+| done, cal_err | output | VDD | calibration finished; the last completed search ended at code 0 or 31 |
+| busy | output | VDD | a recalibration runs |
+| code_pu[4:0], code_pd[4:0] | output | VDD | codes on the main legs |
 
 VDDIO must be within 3.0 to 3.6 V before `rst_n` rises, so `rst_n` must stay
 low until VDDIO has settled. `rst_n` may be released at any time relative to
@@ -144,7 +146,7 @@ synchroniser. Either supply may come up first: while VDD is below about 1.2 V,
 `por` holds every level shifter off, so the pad is at high impedance and no
 replica conducts. A
 calibration that runs on a ramping VDDIO freezes a code that is too strong once
-VDDIO settles, and nothing recalibrates it.
+VDDIO settles, until a recalibration or the next reset.
 
 ## Slew-rate control
 
@@ -187,12 +189,50 @@ until the RPU2-RPD midpoint sits at the lower tap, powers the analog parts down,
 copies both codes to the main legs and raises `done` on the 18th rising clock
 edge. The comparator strobes on the falling clock edge. If the clock stops
 while the search runs, `clock_monitor` raises `lost` within 1.0 to 2.5 us.
-`lost` resets the search like `rst_n`, which turns the replicas off, and the
-calibration starts again two edges after the clock returns. A replica sub-leg is one
-cell and a main LSB is four, so the main legs are exactly four times the
-replicas' conductance.
+`lost` resets the search registers, which turns the replicas off, and leaves
+`done`, the main codes and `cal_err` to `rst_n`, so the start-up calibration
+starts again two edges after the clock returns and a recalibration is ended.
+A replica sub-leg is one cell and a main LSB is four, so the main legs are
+exactly four times the replicas' conductance.
 
 ![Calibration sequence at the typical corner](doc/sequence.png)
+
+## Recalibration
+
+The codes follow VDDIO and temperature only through a new search. In an idle
+window of the port, take `oe` low, raise `recal` for at least two clock
+periods, and keep `oe` low until `busy` falls, on the 18th rising clock edge
+counting the first that sees `recal` high (1.7 us). The logic takes the request only
+while `done` is high, no search runs and its synchronised `oe` is low. It runs
+the start-up sequence on the replicas alone and loads both new codes into the
+main legs on one edge as `busy` falls. The pad stays at high impedance through
+the window, so its own edges never reach the comparator. A synchronised `oe`
+high or a lost clock ends the search and keeps the codes, `done` and
+`cal_err`. A search that ends at code 0 or 31 is discarded and raises
+`cal_err`, and a successful one clears it. A pad whose `oe` never falls is
+recalibrated only by a reset. If the core raises `oe` in the last two clock
+periods of a search, the transfer goes ahead under a driven pad and one edge
+can see a mixed code for about 1 ns (an estimate) in the level shifters (see the datasheet,
+Recalibration).
+
+| Row (project's) | Limit | tt | Worst corner |
+|---|---|---|---|
+| `recal_impedance`: pull-up and pull-down after a recalibration at VDDIO moved by 0.3 V, the worse | 42.5 to 57.5 ohm | 49.16 ohm | 50.52 ohm (slow_cold) |
+| `recal_drift`: error at the moved VDDIO before the recalibration, reported | none | +2.35% | -2.82% (slow) |
+| `recal_cycles`: rising edges from the request to `busy` falling | at most 24 | 18 | 18 |
+| `recal_abort`: code bits changed by a request aborted by `oe`, and `done` low after start-up | 0 | 0 | 0 |
+| `drift_recal` (model, stretch): error from -40 to 85 C, recalibrated at every 1 C | at most 7% | 2.72% | 3.91% (fast) |
+
+The `recal` figures come from `signoff sim signoff/zq_driver.toml recal
+--corner CORNER --samples 0` on the circuits and logic of commit 500ccd4, the
+`drift_recal` figures from the same command on the `model` bench (schematic,
+legs extracted, model). On the 8-core AMD EPYC machine of this session one
+`recal` run took 13 to 15 min of wall time and 777 to 915 s of CPU, two at a
+time, against 287 s of CPU for one `cal` run at tt. The logic bench checks the
+request, the ignored requests, the transfer, both aborts, a failed search and a
+reset during a recalibration against the model's comparator.
+
+![A recalibration at tt](doc/recal.png)
 
 ## Run time
 
