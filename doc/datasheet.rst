@@ -355,9 +355,9 @@ from there on.
      - 0
      - 0
 
-The figures come from ``signoff sim signoff/zq_driver.toml recal --corner
-CORNER --samples 0`` on the circuits and logic of commit 500ccd4 (schematic,
-legs extracted). A 0.3 V move changes the impedance by less than 3%, because
+The figures come from the CI run of commit 889f3ad (see Results, schematic
+with the legs extracted), and ``signoff sim signoff/zq_driver.toml recal
+--corner CORNER --samples 0`` on commit 500ccd4 gave the same figures. A 0.3 V move changes the impedance by less than 3%, because
 78% of each sub-leg is ballast resistor, so at fast and slow_cold the search
 found the codes it already had. In every run ``busy`` fell on the third rising
 clock edge after ``oe`` rose in the aborted search, and the data
@@ -366,10 +366,8 @@ abort, so a search that ignored the abort would show as ``busy`` never
 falling, which the testbench reports as a failure. Over temperature the model
 gives the error of a driver recalibrated at every 1 C from -40 to 85 C
 (``drift_recal``, a stretch row of at most 7%): 2.72% at tt and at most 3.91%
-(fast), against 6.91 to 7.54% with the codes frozen at 27 C (model, runs of
-``signoff sim signoff/zq_driver.toml model`` at the four corners with the
-recalibration added to the model, as the calibration model's description
-lists them).
+(fast), against 6.91 to 7.54% with the codes frozen at 27 C (model, the same
+CI run).
 
 .. figure:: recal.png
    :width: 100%
@@ -771,16 +769,13 @@ Results
 -------
 
 Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
-cea4cca (``.ci/run`` on a clean clone with an empty HOME), with the legs
+889f3ad (``.ci/run`` on a clean clone with an empty HOME), with the legs
 extracted and every other block from its schematic, unless marked model. That
-run ended SIGNOFF OPEN. Every row of the specification was met, and all five
+run ended SIGNOFF OPEN. Every row of the specification was met, and all six
 planted faults were caught. Of the project's rows only ``powerup_pad`` is
 open, recorded as out of reach (see Open rows). The legs' own sign-off ended
 SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above
-come from the separate ``signoff sim`` runs of ``make datasheet``. The rows of
-the recalibration come from ``signoff sim`` runs of ``recal`` and ``model`` at
-the four corners on the circuits of commit 500ccd4 (see Recalibration), before
-their first CI run.
+come from the separate ``signoff sim`` runs of ``make datasheet``.
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +819,7 @@ their first CI run.
      - 3.12 ns (slow)
    * - Duty cycle at 50 MHz
      - 45 to 55%
-     - 50.80%
+     - 50.81%
      - 51.02% (slow)
    * - Extracted against schematic delay (slow)
      - at most 0.4 ns
@@ -837,7 +832,7 @@ their first CI run.
    * - Slow mode: edge over the fast-mode edge
      - at least 2.0
      - 2.51
-     - 2.055 (fast)
+     - 2.052 (fast)
    * - Slow mode: 20-80% edge
      - at most 4.0 ns
      - 2.79 ns
@@ -848,15 +843,15 @@ their first CI run.
      - 4.83 ns (slow)
    * - Slow mode: duty cycle
      - 45 to 55%
-     - 49.14%
-     - 49.02% (fast)
+     - 49.16%
+     - 49.03% (fast)
    * - Slow mode: swing
      - at least 90%
      - 99.94%
-     - 99.24% (slow)
+     - 99.23% (slow)
    * - Base-gate gap, both modes and edges
      - at least 0.1 ns
-     - 0.235 ns
+     - 0.233 ns
      - 0.145 ns (fast)
    * - Model codes against the transistors (model)
      - at most 1 LSB
@@ -870,11 +865,11 @@ their first CI run.
      - at most 12% (stretch)
      - 7.36%
      - 7.54% (slow)
-   * - Error from -40 to 85 C, recalibrated at every 1 C (model, ``signoff sim`` runs of ``model``)
+   * - Error from -40 to 85 C, recalibrated at every 1 C (model)
      - at most 7% (stretch)
      - 2.72%
      - 3.91% (fast)
-   * - Recalibration at VDDIO moved by 0.3 V, the worse half (``signoff sim`` runs of ``recal``)
+   * - Recalibration at VDDIO moved by 0.3 V, the worse half (``recal``)
      - 42.5 to 57.5 ohm
      - 49.16 ohm
      - 50.52 ohm (slow_cold)
@@ -958,8 +953,11 @@ These rows are unmet or not built in this release. Each stands in
        calibration there.
    * - ``ci_time``
      - open
-     - aims of 30 min and 12,000 CPU-s. A clean clone of commit cea4cca took
-       81 min 19 s and 35,553 CPU-s on an 8-core AMD EPYC machine, in a session
+     - aims of 30 min and 12,000 CPU-s. A clean clone of commit 889f3ad, with
+       the ``recal`` testbench, took 71 min 55 s and 30,981 CPU-s on an 8-core
+       AMD EPYC machine where one calibration took 293 s of CPU. A clean clone
+       of commit cea4cca took 81 min 19 s and 35,553 CPU-s on a machine of the
+       same description, in a session
        where one calibration took twice the CPU time of an earlier session
        (see the README, Run time). The CI run of commit e434956 took
        64 min 24 s and 29,018 CPU-s, and a clean clone of commit e203359 took

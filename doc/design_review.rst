@@ -354,7 +354,8 @@ Third review of the plan for the later modes
        ``oe``. ``recal_impedance`` read 49.16 to 50.52 ohm, ``recal_cycles``
        18 and ``recal_abort`` 0 at the four corners, and ``busy`` fell on the
        third rising clock edge after ``oe`` rose (``signoff sim`` runs of
-       ``recal`` on commit 500ccd4, legs extracted). The logic bench checks
+       ``recal`` on commit 500ccd4 and the CI run of commit 889f3ad, legs
+       extracted). The logic bench checks
        the aborts on ``oe`` in settling, in each search phase and on the
        transfer edge, the abort on ``lost`` and a one-edge transfer of all
        ten bits, with 0 failures in 14 cases. The planted

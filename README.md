@@ -34,7 +34,7 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-25 at 13:04 (`.ci/run` on a clean clone of commit cea4cca with an
+2026-12-25 at 18:43 (`.ci/run` on a clean clone of commit 889f3ad with an
 empty HOME), the run that `make test` makes. The drawn legs are simulated
 extracted (capacitance only) and every other block from its schematic;
 signoff's own row lines call such a run "schematic". The model rows are model
@@ -43,7 +43,9 @@ corner is beside the worst of the four corners (tt, slow, fast, slow_cold).
 That run ended SIGNOFF OPEN. Every row of the specification and every row of
 the project but one was met. `powerup_pad` stayed unmet and is recorded as out
 of reach with four attempts under `doc/attempts/`, and it stands on
-`signoff/pending`. All 5 planted faults were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS.
+`signoff/pending`. All 6 planted faults were caught. `signoff run
+signoff/legs.toml` ended SIGNOFF PASS. The rows of the recalibration are under
+Recalibration below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -55,20 +57,20 @@ of reach with four attempts under `doc/attempts/`, and it stands on
 | cycles from reset release to `done` | at most 40 | 18 | 18 |
 | code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
 | core-to-pad delay, worse edge | at most 4 ns | 2.45 ns | 3.12 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 50.80% | 51.02% (slow) |
+| duty cycle at 50 MHz | 45 to 55% | 50.81% | 51.02% (slow) |
 | extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.029 ns |
 | idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.026 uA | |
-| slow mode: edge over fast-mode edge | at least 2.0 | 2.51 | 2.055 (fast) |
+| slow mode: edge over fast-mode edge | at least 2.0 | 2.51 | 2.052 (fast) |
 | slow mode: 20-80% edge | at most 4.0 ns | 2.79 ns | 3.56 ns (slow) |
 | slow mode: core-to-pad delay | at most 5.0 ns | 3.75 ns | 4.83 ns (slow) |
-| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.14%; 99.94% | 49.02% (fast); 99.24% (slow) |
-| base-gate gap, both modes and edges | at least 0.1 ns | 0.235 ns | 0.145 ns (fast) |
+| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.16%; 99.94% | 49.03% (fast); 99.23% (slow) |
+| base-gate gap, both modes and edges | at least 0.1 ns | 0.233 ns | 0.145 ns (fast) |
 | model codes against one transistor calibration | at most 1 LSB | 0 | 0 |
 | model comparator input against the transistors', ten strobes | at most 2 mV | 0.087 mV | 0.346 mV (slow) |
 | drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
 | divider taps over VDDIO (`model_fit`) | 0.5045 and 0.4955, each within 0.001 | 0.50430 and 0.49530 | 0.50427 to 0.50435, 0.49527 to 0.49536 |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | |
-| routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.501 ns, hold 0.098 ns | |
+| routed slack of the search logic, slow and fast with 5% derate | at least 0 | setup 7.494 ns, hold 0.096 ns | |
 | routed violations of the search logic | 0 | 0 | |
 | `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.180 to 1.290 V |
 | VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
@@ -223,12 +225,12 @@ Recalibration).
 | `recal_abort`: code bits changed by a request aborted by `oe`, and `done` low after start-up | 0 | 0 | 0 |
 | `drift_recal` (model, stretch): error from -40 to 85 C, recalibrated at every 1 C | at most 7% | 2.72% | 3.91% (fast) |
 
-The `recal` figures come from `signoff sim signoff/zq_driver.toml recal
---corner CORNER --samples 0` on the circuits and logic of commit 500ccd4, the
-`drift_recal` figures from the same command on the `model` bench (schematic,
-legs extracted, model). On the 8-core AMD EPYC machine of this session one
-`recal` run took 13 to 15 min of wall time and 777 to 915 s of CPU, two at a
-time, against 287 s of CPU for one `cal` run at tt. The logic bench checks the
+The figures come from the CI run of commit 889f3ad named under Results
+(legs extracted, `drift_recal` from the model), and `signoff sim` runs of the
+`recal` and `model` benches on commit 500ccd4 gave the same figures. On the
+8-core AMD EPYC machine of session C one `recal` run took 13 to 15 min of wall
+time and 777 to 915 s of CPU, two at a time, against 287 s of CPU for one `cal`
+run at tt. The logic bench checks the
 request, the ignored requests, the transfer, both aborts, a failed search and a
 reset during a recalibration against the model's comparator.
 
@@ -241,6 +243,8 @@ same run differs by about 2.4 times between machines of one kind.
 
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 889f3ad with an empty HOME), with the `recal` testbench | 8-core AMD EPYC (`nproc` 8), session C | 71 min 55 s | 30,981 s | 1.0 GB |
+| one calibration at tt with the extracted legs (`make sim`), alone, commit ec9c5c6 with the recalibration ports | the same, session C | 4 min 54 s | 293 s | |
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit cea4cca with an empty HOME) | 8-core AMD EPYC (`nproc` 8), session B | 81 min 19 s | 35,553 s | 1.0 GB |
 | CI, the same on commit d4dc59e (documents, pending text and one comment changed), started 1 h 47 min later | the same, session B | 62 min 51 s | 26,756 s | 1.0 GB |
 | one calibration at tt with the extracted legs (`make sim`), alone, commit cea4cca | the same, session B | 4 min 34 s | 275 s | 1.0 GB |
@@ -256,7 +260,13 @@ commit c506708, whose circuits are those of commit 35b57e9. The pull-up gate
 capacitors of commit cea4cca added about 3% (275 s against 268 s), so the
 longer CI run of session B is put down to the machine. A second CI run later
 in session B, on the same circuits, took 62 min 51 s and gave the same figures,
-so the speed of one machine also varies within a session.
+so the speed of one machine also varies within a session. Session C ran on a
+machine of the same description, where one calibration took 293 s of CPU. Its
+CI run adds the `recal` testbench, four runs of 777 to 915 s of CPU each when
+run alone, two at a time. In the CI run `signoff` started them 41 to 43
+minutes in, after the benches of the specification, and they took 17 to 21
+minutes beside the other runs. The last power-up runs ended 4 minutes after
+them and the planted faults 4 minutes later.
 
 CI misses its aims of 30 minutes on 8 cores and 12,000 CPU-seconds, which
 `signoff/pending` records. The attempts and the analysis of what stays are in
