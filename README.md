@@ -244,6 +244,7 @@ same run differs by about 2.4 times between machines of one kind.
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 889f3ad with an empty HOME), with the `recal` testbench | 8-core AMD EPYC (`nproc` 8), session C | 71 min 55 s | 30,981 s | 1.0 GB |
+| CI, the same on commit 2a17c98 (documents and pending text changed), started 1 h 18 min later; every signoff figure identical | the same, session C | 70 min 12 s | 29,885 s | 1.0 GB |
 | one calibration at tt with the extracted legs (`make sim`), alone, commit ec9c5c6 with the recalibration ports | the same, session C | 4 min 54 s | 293 s | |
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit cea4cca with an empty HOME) | 8-core AMD EPYC (`nproc` 8), session B | 81 min 19 s | 35,553 s | 1.0 GB |
 | CI, the same on commit d4dc59e (documents, pending text and one comment changed), started 1 h 47 min later | the same, session B | 62 min 51 s | 26,756 s | 1.0 GB |
