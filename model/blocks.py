@@ -695,6 +695,7 @@ def cal_deck(corner, folder):
     driver = (ROOT / "ip" / "zq_driver.spice").read_text().replace("$ROOT/build/rtl/zq_search.vvp", "./zq_search.vvp")
     if "./zq_search.vvp" not in driver:
         raise SimulationError("ip/zq_driver.spice names no $ROOT/build/rtl/zq_search.vvp to replace")
+    predriver = (ROOT / "ip" / "predriver.spice").read_text()
     harness = []
     for line in (ROOT / "tb" / "harness.spice").read_text().splitlines()[1:]:
         if line.lower().startswith(".include"):
@@ -706,6 +707,7 @@ def cal_deck(corner, folder):
         f".include {corner.netlist}",
         ".include standard_cells.spice",
         f".param vdd={corner.vdd} vddio={corner.vddio}",
+        predriver,
         driver,
         "\n".join(harness),
         CAL_CONTROL.format(vdd=corner.vdd),

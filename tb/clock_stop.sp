@@ -1,6 +1,7 @@
 * Clock stopped in the pull-down phase, then restarted
 
 .include ../ip/legs.spice
+.include ../ip/predriver.spice
 .include ../ip/zq_driver.spice
 .param vdd=1.8 vddio=3.3
 

@@ -1,6 +1,7 @@
 * Driver testbench harness
 
 .include ../ip/legs.spice
+.include ../ip/predriver.spice
 .include ../ip/zq_driver.spice
 
 .param ripple=0 bounce=0 zq_ohm=200 square_start=0 slew_rise=1 recal_at=1 recal_again=2

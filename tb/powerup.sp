@@ -1,6 +1,7 @@
 * Power-up in both orders and VDD lost while driving
 
 .include ../ip/legs.spice
+.include ../ip/predriver.spice
 .include ../ip/zq_driver.spice
 .param vdd=1.8 vddio=3.3
 

@@ -1,6 +1,7 @@
 * Legs at code 16
 
 .include ../ip/legs.spice
+.include ../ip/predriver.spice
 .param vdd=1.8 vddio=3.3
 
 * Supplies
@@ -27,15 +28,10 @@ xls_pd1 0 pd1 pd1_b vssd vdd vddio vssd ls_static
 xls_pd2 0 pd2 pd2_b vssd vdd vddio vssd ls_static
 xls_pd3 0 pd3 pd3_b vssd vdd vddio vssd ls_static
 
-* Pre-driver
-xls_data din data datab vssd vdd vddio vssd ls_data
-xbbm data datab drive up dnb vddio vssd bbm
-xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
-xdrv_b0 up dnb vddio vssd vssd vddio pu0 pd0_b gp0 gn0 vddio vssd leg_driver weight=1
-xdrv_b1 up dnb vddio vssd vssd vddio pu1 pd1_b gp1 gn1 vddio vssd leg_driver weight=2
-xdrv_b2 up dnb vddio vssd vssd vddio pu2 pd2_b gp2 gn2 vddio vssd leg_driver weight=4
-xdrv_b3 up dnb vddio vssd vssd vddio pu3 pd3_b gp3 gn3 vddio vssd leg_driver weight=8
-xdrv_b4 up dnb vddio vssd vssd vddio pu4 pd4_b gp4 gn4 vddio vssd leg_driver weight=16
+* Pre-driver in fast mode
+xls_slew 0 slew slew_b vssd vdd vddio vssd ls_static
+xpredriver din vssd drive slew slew_b pu0 pu1 pu2 pu3 pu4 pd0_b pd1_b pd2_b pd3_b pd4_b
++ gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4 vdd vddio vssd predriver
 
 * Legs, replicas off and midpoint clamped
 xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
@@ -46,14 +42,14 @@ rzq zq 0 200
 * Pad held at VDDIO/2
 vpad pad 0 {vddio/2}
 
-.save v(vddio) v(up) v(dnb) v(pad) i(vpad)
+.save v(vddio) v(xpredriver.up) v(xpredriver.dnb) v(pad) i(vpad)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 320n
-wrdata untrimmed.txt v(vddio) v(up) v(dnb) v(pad) i(vpad)
+wrdata untrimmed.txt v(vddio) v(xpredriver.up) v(xpredriver.dnb) v(pad) i(vpad)
 .endc
 
 .end

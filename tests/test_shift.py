@@ -74,12 +74,10 @@ def test_delay_shift_with_a_missing_run_fails():
         shift.delay_shift(table)
 
 
-def test_drivers_enable_only_the_code_bits():
-    lines = shift.drivers(16).splitlines()
-    assert lines[0].startswith("xdrv_base up dnb vddio vssd vssd vddio vddio vssd")
-    assert all(line.split()[3:7] == ["vddio", "vssd", "vssd", "vddio"] for line in lines)
-    assert [line.split()[7:9] for line in lines[1:]] == [["vssd", "vddio"]] * 4 + [["vddio", "vssd"]]
-    assert all(line.split()[7:9] == ["vddio", "vssd"] for line in shift.drivers(31).splitlines())
+def test_enables_set_only_the_code_bits():
+    assert shift.enables(16).split() == ["vssd"] * 4 + ["vddio"] + ["vddio"] * 4 + ["vssd"]
+    assert shift.enables(31).split() == ["vddio"] * 5 + ["vssd"] * 5
+    assert shift.enables(1).split() == ["vddio"] + ["vssd"] * 4 + ["vssd"] + ["vddio"] * 4
 
 
 def test_schematic_legs_are_renamed(tmp_path):

@@ -297,8 +297,8 @@ def idle(folder):
 def untrimmed(folder):
     trace = read(folder / "untrimmed.txt")
     level = 0.5 * max(trace["v(vddio)"])
-    up = crossings(trace.time, trace["v(up)"], level, "rise")
-    down = crossings(trace.time, trace["v(dnb)"], level, "fall")
+    up = crossings(trace.time, trace["v(xpredriver.up)"], level, "rise")
+    down = crossings(trace.time, trace["v(xpredriver.dnb)"], level, "fall")
     if not up or not down:
         raise WaveformError(f"{trace.source}: the pre-driver inputs never switched")
     return {"r_pu_ohm": pull_up_ohm(trace, up[0]), "r_pd_ohm": pull_down_ohm(trace, down[0])}

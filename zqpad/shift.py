@@ -23,6 +23,7 @@ set ngbehavior=hsa
 DECK = """* Pre-driver and {variant} legs into 10 pF at code {code}
 .include {header}
 .include {netlist}
+.include {predriver}
 {extra}
 * Supplies
 vvdd vdd 0 {{vdd}}
@@ -35,20 +36,15 @@ rdin din_source din 50
 voe oe_source 0 {{vdd}}
 roe oe_source oe 50
 
-* Level shifters and split
-xls_data din data datab vssd vdd vddio vssd ls_data
+* Pre-driver in fast mode at the code
 xls_drive oe drive_h drive_hb vssd vdd vddio vssd ls_static
-xbbm data datab drive_h up dnb vddio vssd bbm
-xwire_data data vssd wireload length=50 vias=2
-xwire_datab datab vssd wireload length=50 vias=2
-xwire_drive drive_h vssd wireload length=100 vias=2
-xwire_up up vssd wireload length=400 vias=7
-xwire_dnb dnb vssd wireload length=400 vias=7
+xls_slew 0 slew_h slew_hb vssd vdd vddio vssd ls_static
+xpredriver din vssd drive_h slew_h slew_hb {enables}
++ gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4 vdd vddio vssd predriver
 
-* Leg drivers at the code
-{drivers}
-* Feeds from the leg drivers and to the pad
-{feeds}
+* Feed from the legs to the pad
+xfeed_pad pad vssd wireload length=100 vias=2
+
 * Legs, replicas off, into 10 pF
 xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
 + vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio vddio
@@ -73,18 +69,11 @@ class ShiftError(Exception):
     """A simulation that failed or a waveform that holds no answer."""
 
 
-def drivers(code):
-    """Leg driver lines: base always on, bit k on where the code has it."""
-    lines = ["xdrv_base up dnb vddio vssd vssd vddio vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4"]
-    for bit in range(5):
-        enable = "vddio vssd" if code >> bit & 1 else "vssd vddio"
-        lines.append(f"xdrv_b{bit} up dnb vddio vssd vssd vddio {enable} gp{bit} gn{bit} vddio vssd leg_driver weight={1 << bit}")
-    return "\n".join(lines)
-
-
-def feeds():
-    nets = ["gp_base", "gn_base"] + [f"{side}{bit}" for bit in range(5) for side in ("gp", "gn")] + ["pad"]
-    return "\n".join(f"xfeed_{net} {net} vssd wireload length=100 vias=2" for net in nets)
+def enables(code):
+    """The pre-driver's code pins: pull-up bit k at VDDIO and pull-down bit k at VSSD where the code has it."""
+    pull_up = " ".join("vddio" if code >> bit & 1 else "vssd" for bit in range(5))
+    pull_down = " ".join("vssd" if code >> bit & 1 else "vddio" for bit in range(5))
+    return f"{pull_up} {pull_down}"
 
 
 def schematic_legs(root):
@@ -104,8 +93,9 @@ def deck(variant, code, header, netlist, root):
         legs = "legs_schematic"
     else:
         extra, inside, legs = "", "", "legs"
-    return name, DECK.format(variant=variant, code=code, header=header, netlist=netlist, extra=extra,
-                             drivers=drivers(code), feeds=feeds(), legs=legs, inside=inside,
+    return name, DECK.format(variant=variant, code=code, header=header, netlist=netlist,
+                             predriver=root / "ip" / "predriver.spice", extra=extra,
+                             enables=enables(code), legs=legs, inside=inside,
                              stop=STOP_NS, name=name)
 
 

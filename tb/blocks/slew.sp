@@ -6,10 +6,11 @@
 .include ../../ip/slew_delay.spice
 .include ../../ip/slew_base.spice
 .include ../../ip/leg_driver.spice
+.include ../../ip/wireload.spice
+.include ../../ip/predriver.spice
 .include ../../ip/leg_p.spice
 .include ../../ip/leg_n.spice
 .include ../../ip/legs.spice
-.include ../../ip/wireload.spice
 * Code 16 at every corner, unlike the data testbench, which runs at each corner's calibrated code
 .param vdd=1.8 vddio=3.3 code=16
 
@@ -38,7 +39,6 @@ vbit3 bit3 0 {vdd*bit3}
 vbit4 bit4 0 {vdd*bit4}
 
 * Level shifters
-xls_data din data datab vssd vdd vddio vssd ls_data
 xls_drive oe drive_h drive_hb vssd vdd vddio vssd ls_static
 xls_slew slew slew_h slew_hb vssd vdd vddio vssd ls_static
 xls_b0 bit0 b0_h b0_hb vssd vdd vddio vssd ls_static
@@ -47,41 +47,9 @@ xls_b2 bit2 b2_h b2_hb vssd vdd vddio vssd ls_static
 xls_b3 bit3 b3_h b3_hb vssd vdd vddio vssd ls_static
 xls_b4 bit4 b4_h b4_hb vssd vdd vddio vssd ls_static
 
-* Split and slow phases
-xbbm data datab drive_h up dnb vddio vssd bbm
-xslew_delay up dnb slew_h slew_hb up_slow dnb_slow vddio vssd slew_delay
-xslew_base up dnb slew_h slew_hb b0_h b1_h b2_h b3_h b4_h b0_hb b1_hb b2_hb b3_hb b4_hb gp_base gn_base vddio vssd slew_base
-
-* Leg drivers, the base slowed by slew_h
-xdrv_base up dnb vddio vssd slew_h slew_hb vddio vssd gp_base gn_base vddio vssd leg_driver weight=12 hold=4
-xdrv_b0 up dnb up_slow dnb_slow vssd vddio b0_h b0_hb gp0 gn0 vddio vssd leg_driver weight=1
-xdrv_b1 up dnb up_slow dnb_slow vssd vddio b1_h b1_hb gp1 gn1 vddio vssd leg_driver weight=2
-xdrv_b2 up dnb up_slow dnb_slow vssd vddio b2_h b2_hb gp2 gn2 vddio vssd leg_driver weight=4
-xdrv_b3 up dnb up_slow dnb_slow vssd vddio b3_h b3_hb gp3 gn3 vddio vssd leg_driver weight=8
-xdrv_b4 up dnb up_slow dnb_slow vssd vddio b4_h b4_hb gp4 gn4 vddio vssd leg_driver weight=16
-
-* Wire loads as in the driver
-xwire_data data vssd wireload length=50 vias=2
-xwire_datab datab vssd wireload length=50 vias=2
-xwire_drive drive_h vssd wireload length=100 vias=2
-xwire_up up vssd wireload length=400 vias=7
-xwire_dnb dnb vssd wireload length=400 vias=7
-xwire_slew_h slew_h vssd wireload length=150 vias=3
-xwire_slew_hb slew_hb vssd wireload length=150 vias=3
-xwire_up_slow up_slow vssd wireload length=350 vias=6
-xwire_dnb_slow dnb_slow vssd wireload length=350 vias=6
-xwire_gp_base gp_base vssd wireload length=100 vias=2
-xwire_gn_base gn_base vssd wireload length=100 vias=2
-xwire_gp0 gp0 vssd wireload length=100 vias=2
-xwire_gn0 gn0 vssd wireload length=100 vias=2
-xwire_gp1 gp1 vssd wireload length=100 vias=2
-xwire_gn1 gn1 vssd wireload length=100 vias=2
-xwire_gp2 gp2 vssd wireload length=100 vias=2
-xwire_gn2 gn2 vssd wireload length=100 vias=2
-xwire_gp3 gp3 vssd wireload length=100 vias=2
-xwire_gn3 gn3 vssd wireload length=100 vias=2
-xwire_gp4 gp4 vssd wireload length=100 vias=2
-xwire_gn4 gn4 vssd wireload length=100 vias=2
+* Pre-driver
+xpredriver din vssd drive_h slew_h slew_hb b0_h b1_h b2_h b3_h b4_h b0_hb b1_hb b2_hb b3_hb b4_hb
++ gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4 vdd vddio vssd predriver
 xwire_pad pad vssd wireload length=100 vias=2
 
 * Legs, replicas off, into 10 pF
@@ -91,7 +59,7 @@ xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
 rzq zq 0 200
 cload pad 0 10p
 
-.save v(din) v(up) v(dnb) v(up_slow) v(dnb_slow) v(gp_base) v(gn_base) v(pad)
+.save v(din) v(xpredriver.up) v(xpredriver.dnb) v(xpredriver.up_slow) v(xpredriver.dnb_slow) v(gp_base) v(gn_base) v(pad)
 
 * Measure fast mode
 .meas tran fast_rise_edge TRIG v(pad) VAL={0.2*vddio} TD=20n RISE=1 TARG v(pad) VAL={0.8*vddio} TD=20n RISE=1
@@ -110,8 +78,8 @@ cload pad 0 10p
 .meas tran slow_fall_gap TRIG v(gp_base) VAL={vddio-0.8} TD=100n RISE=1 TARG v(gn_base) VAL=0.8 TD=100n RISE=1
 .meas tran slow_high MIN v(pad) FROM=111n TO=112n
 .meas tran slow_low MAX v(pad) FROM=121n TO=122n
-.meas tran binary_up_late TRIG v(up) VAL={vddio/2} TD=100n RISE=1 TARG v(up_slow) VAL={vddio/2} TD=100n RISE=1
-.meas tran binary_dn_late TRIG v(dnb) VAL={vddio/2} TD=100n FALL=1 TARG v(dnb_slow) VAL={vddio/2} TD=100n FALL=1
+.meas tran binary_up_late TRIG v(xpredriver.up) VAL={vddio/2} TD=100n RISE=1 TARG v(xpredriver.up_slow) VAL={vddio/2} TD=100n RISE=1
+.meas tran binary_dn_late TRIG v(xpredriver.dnb) VAL={vddio/2} TD=100n FALL=1 TARG v(xpredriver.dnb_slow) VAL={vddio/2} TD=100n FALL=1
 
 .control
 set num_threads=1
@@ -120,7 +88,7 @@ tran 10p 124n 0 50p
 echo "slew: done"
 set wr_singlescale
 set wr_vecnames
-wrdata slew.txt v(din) v(up) v(dnb) v(up_slow) v(dnb_slow) v(gp_base) v(gn_base) v(pad)
+wrdata slew.txt v(din) v(xpredriver.up) v(xpredriver.dnb) v(xpredriver.up_slow) v(xpredriver.dnb_slow) v(gp_base) v(gn_base) v(pad)
 .endc
 
 .end
