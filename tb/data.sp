@@ -21,14 +21,18 @@ roe oe_source oe 50
 vdin din_source 0 pulse(0 {vdd} 1960n 0.5n 0.5n 9.5n 20n)
 rdin din_source din 50
 
-.save v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(oe) v(slew) v(pad) v(xdut.gp_base) v(xdut.gn_base)
+.save v(vdd) v(vddio) v(vssd) v(clk) v(rst_n) v(done) v(din) v(oe) v(slew) v(pad)
++ v(xdut.gp_base) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4)
++ v(xdut.gn_base) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 2210n 0 5n
-wrdata data.txt v(vdd) v(vddio) v(clk) v(rst_n) v(done) v(din) v(oe) v(slew) v(pad) v(xdut.gp_base) v(xdut.gn_base)
+wrdata data.txt v(vdd) v(vddio) v(vssd) v(clk) v(rst_n) v(done) v(din) v(oe) v(slew) v(pad)
++ v(xdut.gp_base) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4)
++ v(xdut.gn_base) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4)
 .endc
 
 .end

@@ -236,19 +236,25 @@ def data_columns(fast=None, slow=None, slew_rise=SLEW_RISE, slow_edges=SLOW_EDGE
 
     # Both halves off while oe is low, then the pull-down on
     between_pd = [(OE_FALL, 0.5e-9, 0.0), (OE_RISE, 0.5e-9, VDDIO)]
-    return {
+    gate_pu = ramps(time, VDDIO, pu_fast + pu_slow)
+    gate_pd = ramps(time, VDDIO, pd_fast + between_pd + pd_slow)
+    columns = {
         "time": time,
         "v(vdd)": [VDD] * len(time),
         "v(vddio)": [VDDIO] * len(time),
+        "v(vssd)": [0.0] * len(time),
         "v(rst_n)": ramps(time, 0.0, [(10e-9, 0.5e-9, VDD)]),
         "v(done)": ramps(time, 0.0, [(DONE, 0.5e-9, VDD)]),
         "v(oe)": ramps(time, 0.0, [(30e-9, 0.5e-9, VDD), (OE_FALL, 0.5e-9, 0.0), (OE_RISE, 0.5e-9, VDD)]),
         "v(slew)": ramps(time, 0.0, [(slew_rise, 0.5e-9, VDD)]),
         "v(din)": ramps(time, 0.0, din),
         "v(pad)": ramps(time, low_level, pad_fast + pad_slow),
-        bench.GATE_PU: ramps(time, VDDIO, pu_fast + pu_slow),
-        bench.GATE_PD: ramps(time, VDDIO, pd_fast + between_pd + pd_slow),
     }
+
+    # Binary legs follow the base leg
+    for name in bench.LEG_GATES:
+        columns[name] = gate_pu if "(xdut.gp" in name else gate_pd
+    return columns
 
 
 def data_figures(tmp_path, **settings):
@@ -347,6 +353,17 @@ def test_data_missing_column_fails(tmp_path, name):
         bench.data_path(read(write_table(tmp_path / "d.txt", columns)))
 
 
+def test_data_gates_within_their_rails_read_zero_excursion(tmp_path):
+    assert data_figures(tmp_path)["gate_excursion_v"] == 0
+
+
+def test_data_missing_binary_gate_fails(tmp_path):
+    columns = data_columns()
+    del columns["v(xdut.gn3)"]
+    with pytest.raises(WaveformError, match="gn3"):
+        bench.data_path(read(write_table(tmp_path / "d.txt", columns)))
+
+
 def test_data_short_slow_burst_fails(tmp_path):
     with pytest.raises(WaveformError, match="slow burst"):
         data_figures(tmp_path, slow_edges=SLOW_EDGES[:6])
@@ -356,6 +373,58 @@ def test_data_without_done_prints_nothing(tmp_path):
     columns = data_columns()
     columns["v(done)"] = [0.0] * len(columns["time"])
     assert bench.data_path(read(write_table(tmp_path / "d.txt", columns))) == {}
+
+
+# Leg gate excursion
+
+EXCURSION_START = 10e-9
+
+
+def excursion_trace(tmp_path, peaks=()):
+    """Pull-up gates at VDDIO and pull-down gates at VSSD, with 1 ns triangles of the given (gate, time, volts) peaks."""
+    time = grid(40e-9)
+    columns = {"time": time, "v(vddio)": [VDDIO] * len(time), "v(vssd)": [0.0] * len(time)}
+    for name in bench.LEG_GATES:
+        columns[name] = [VDDIO if "(xdut.gp" in name else 0.0] * len(time)
+    for name, when, peak in peaks:
+        rest = columns[name][0]
+        columns[name] = [rest + (peak - rest) * max(0.0, 1 - abs(t - when) / 0.5e-9) for t in time]
+    return read(write_table(tmp_path / "g.txt", columns))
+
+
+def test_excursion_above_vddio(tmp_path):
+    trace = excursion_trace(tmp_path, [("v(xdut.gp2)", 20e-9, VDDIO + 0.4)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_excursion_below_vssd(tmp_path):
+    trace = excursion_trace(tmp_path, [("v(xdut.gn_base)", 20e-9, -0.3)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_excursion_takes_the_larger_gate_in_both_orders(tmp_path):
+    trace = excursion_trace(tmp_path, [("v(xdut.gp_base)", 15e-9, VDDIO + 0.2), ("v(xdut.gn4)", 25e-9, -0.5)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == pytest.approx(0.5, abs=1e-6)
+    trace = excursion_trace(tmp_path, [("v(xdut.gp_base)", 15e-9, VDDIO + 0.5), ("v(xdut.gn4)", 25e-9, -0.2)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_excursion_of_gates_within_their_rails_is_zero(tmp_path):
+    trace = excursion_trace(tmp_path, [("v(xdut.gp0)", 20e-9, 0.0), ("v(xdut.gn1)", 30e-9, VDDIO)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == 0
+
+
+def test_excursion_before_start_is_ignored(tmp_path):
+    trace = excursion_trace(tmp_path, [("v(xdut.gp4)", 5e-9, VDDIO + 0.7)])
+    assert bench.gate_excursion(trace, EXCURSION_START) == 0
+
+
+def test_excursion_with_a_missing_gate_fails(tmp_path):
+    columns = {"time": [0, 1e-9, 2e-9], "v(vddio)": [VDDIO] * 3, "v(vssd)": [0.0] * 3}
+    for name in bench.LEG_GATES[:-1]:
+        columns[name] = [0.0] * 3
+    with pytest.raises(WaveformError):
+        bench.gate_excursion(read(write_table(tmp_path / "g.txt", columns)), 0)
 
 
 # Idle current

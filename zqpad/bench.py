@@ -15,6 +15,7 @@ EDGE_HIGH = 0.8
 GATE_MARGIN = 0.8
 GATE_PU = "v(xdut.gp_base)"
 GATE_PD = "v(xdut.gn_base)"
+LEG_GATES = tuple(f"v(xdut.{half}{leg})" for half in ("gp", "gn") for leg in ("_base", 0, 1, 2, 3, 4))
 
 
 def logic_level(trace):
@@ -248,8 +249,20 @@ def gate_gaps(trace, last):
     return gaps
 
 
+def gate_excursion(trace, start):
+    """Largest excursion of any leg gate above VDDIO or below VSSD from start to the end of the run, in V; 0 if none."""
+    vddio, vssd = trace["v(vddio)"], trace["v(vssd)"]
+    worst = 0.0
+    for name in LEG_GATES:
+        gate = trace[name]
+        for index, time in enumerate(trace.time):
+            if time >= start:
+                worst = max(worst, gate[index] - vddio[index], vssd[index] - gate[index])
+    return worst
+
+
 def data_path(trace):
-    """Timing of the fast burst, then of the slow burst, and the base gates' gap over both."""
+    """Timing of the fast burst, then of the slow burst, the base gates' gap and the leg gates' excursion over both."""
     done = done_time(trace)
     if done is None:
         return {}
@@ -267,6 +280,7 @@ def data_path(trace):
     figures["slow_edge_ns"] = max(slow_edges.values())
     figures["slow_edge_ratio"] = min(slow_edges[edge] / fast_edges[edge] for edge in ("rise", "fall"))
     figures["overlap_ns"] = min(gate_gaps(trace, fast) + gate_gaps(trace, slow))
+    figures["gate_excursion_v"] = gate_excursion(trace, done)
     return figures
 
 
