@@ -3,7 +3,6 @@
 .include ../../ip/ls_data.spice
 .include ../../ip/ls_static.spice
 .include ../../ip/bbm.spice
-.include ../../ip/slew_delay.spice
 .include ../../ip/slew_base.spice
 .include ../../ip/leg_driver.spice
 .include ../../ip/wireload.spice
@@ -59,7 +58,7 @@ xlegs pad zq mid gp_base gp0 gp1 gp2 gp3 gp4 gn_base gn0 gn1 gn2 gn3 gn4
 rzq zq 0 200
 cload pad 0 10p
 
-.save v(din) v(xpredriver.up) v(xpredriver.dnb) v(xpredriver.up_slow) v(xpredriver.dnb_slow) v(gp_base) v(gn_base) v(pad)
+.save v(din) v(xpredriver.up) v(xpredriver.dnb) v(gp_base) v(gn_base) v(pad) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4)
 
 * Measure fast mode
 .meas tran fast_rise_edge TRIG v(pad) VAL={0.2*vddio} TD=20n RISE=1 TARG v(pad) VAL={0.8*vddio} TD=20n RISE=1
@@ -78,8 +77,32 @@ cload pad 0 10p
 .meas tran slow_fall_gap TRIG v(gp_base) VAL={vddio-0.8} TD=100n RISE=1 TARG v(gn_base) VAL=0.8 TD=100n RISE=1
 .meas tran slow_high MIN v(pad) FROM=111n TO=112n
 .meas tran slow_low MAX v(pad) FROM=121n TO=122n
-.meas tran binary_up_late TRIG v(xpredriver.up) VAL={vddio/2} TD=100n RISE=1 TARG v(xpredriver.up_slow) VAL={vddio/2} TD=100n RISE=1
-.meas tran binary_dn_late TRIG v(xpredriver.dnb) VAL={vddio/2} TD=100n FALL=1 TARG v(xpredriver.dnb_slow) VAL={vddio/2} TD=100n FALL=1
+
+* Measure leg gates beyond their rails
+.meas tran gp_base_above MAX v(gp_base) FROM=20n
+.meas tran gp_base_below MIN v(gp_base) FROM=20n
+.meas tran gp0_above MAX v(gp0) FROM=20n
+.meas tran gp0_below MIN v(gp0) FROM=20n
+.meas tran gp1_above MAX v(gp1) FROM=20n
+.meas tran gp1_below MIN v(gp1) FROM=20n
+.meas tran gp2_above MAX v(gp2) FROM=20n
+.meas tran gp2_below MIN v(gp2) FROM=20n
+.meas tran gp3_above MAX v(gp3) FROM=20n
+.meas tran gp3_below MIN v(gp3) FROM=20n
+.meas tran gp4_above MAX v(gp4) FROM=20n
+.meas tran gp4_below MIN v(gp4) FROM=20n
+.meas tran gn_base_above MAX v(gn_base) FROM=20n
+.meas tran gn_base_below MIN v(gn_base) FROM=20n
+.meas tran gn0_above MAX v(gn0) FROM=20n
+.meas tran gn0_below MIN v(gn0) FROM=20n
+.meas tran gn1_above MAX v(gn1) FROM=20n
+.meas tran gn1_below MIN v(gn1) FROM=20n
+.meas tran gn2_above MAX v(gn2) FROM=20n
+.meas tran gn2_below MIN v(gn2) FROM=20n
+.meas tran gn3_above MAX v(gn3) FROM=20n
+.meas tran gn3_below MIN v(gn3) FROM=20n
+.meas tran gn4_above MAX v(gn4) FROM=20n
+.meas tran gn4_below MIN v(gn4) FROM=20n
 
 .control
 set num_threads=1
@@ -88,7 +111,7 @@ tran 10p 124n 0 50p
 echo "slew: done"
 set wr_singlescale
 set wr_vecnames
-wrdata slew.txt v(din) v(xpredriver.up) v(xpredriver.dnb) v(xpredriver.up_slow) v(xpredriver.dnb_slow) v(gp_base) v(gn_base) v(pad)
+wrdata slew.txt v(din) v(xpredriver.up) v(xpredriver.dnb) v(gp_base) v(gn_base) v(pad)
 .endc
 
 .end
