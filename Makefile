@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_CORNERS := ss_cold_3v0 ff_hot_1v62 ff_res_high ss_res_low
-CROSSING_BENCHES := predriver_path slew untrimmed comparator por por_ramp clock_monitor cal
+CROSSING_BENCHES := predriver_path slew line untrimmed comparator por por_ramp clock_monitor cal
 
 .PHONY: all rtl netlists layout sim test unit signoff crossings cases flow histograms sweep datasheet antenna clean
 
@@ -67,7 +67,7 @@ sweep: all
 
 # Run the datasheet testbenches outside CI, two at a time, then draw its curves
 DATASHEET_RUNS := iv:tt iv:slow iv:fast data:tt data:slow data:fast cal:tt cal:slow cal_current:fast \
-                  untrimmed:tt untrimmed:slow untrimmed:fast untrimmed:slow_cold
+                  untrimmed:tt untrimmed:slow untrimmed:fast untrimmed:slow_cold line:tt line:fast
 
 datasheet: all
 	mkdir -p build/datasheet
@@ -78,6 +78,7 @@ datasheet: all
 	$(PYTHON) -m zqpad.iv edge build/datasheet/data_fast/spec/data/fast build/datasheet/iv_fast/spec/iv/fast
 	$(PYTHON) scripts/plot_iv.py
 	$(PYTHON) scripts/plot_pad.py
+	$(PYTHON) scripts/plot_line.py
 	$(PYTHON) scripts/plot_sequence.py
 
 # Regenerate the logic bench cases from the model

@@ -541,3 +541,94 @@ writes. With the capacitors, ``signoff sim`` of ``powerup`` gives 0.654,
 0.534, 0.815 and 0.844 uA at tt, slow, fast and slow_cold, and ``data`` gives
 ``slow_delay`` 4.83 ns at slow and ``overlap`` 0.145 ns at fast (extracted
 legs).
+
+Fast-mode delay over its budget after the slow mode
+---------------------------------------------------
+
+Adding the slow mode raised the fast-mode ``delay`` at slow from 2.84 to
+3.12 ns, past the 3.0 ns that the data path's timing budget allows. That change
+did four things at once, so each was undone alone on a short deck at slow with
+code 22 pinned through the shifters, the data path of commit 2ec3394 and the
+extracted legs into 10 pF (din at VDD/2 to the pad at VDDIO/2, rise and fall,
+each run on its own copy of the netlists through ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Rise (ns)
+     - Fall (ns)
+     - Share of the fall delay added
+   * - as built
+     - 2.909
+     - 3.112
+     -
+   * - cut devices ``XNPF`` and ``XPNF`` shorted
+     - 2.869
+     - 3.063
+     - 18%
+   * - gate stacks of two devices
+     - 2.905
+     - 3.110
+     - 0.4%
+   * - ``slew_base`` off the ``up`` and ``dnb`` buses
+     - 2.859
+     - 2.983
+     - 47%
+   * - ``XNPM`` and ``XPNM`` halved
+     - 2.842
+     - 3.012
+     - 36%
+   * - all four undone
+     - 2.748
+     - 2.837
+     - 100%
+
+The shares add up to within 2 ps of the run with all four undone, so the
+changes barely interact. The load of ``slew_base`` on the buses and the doubled
+inverters on ``pn`` and ``nn`` cost the most. The third device in each stack
+cost almost nothing, because its partner was already twice as wide. The fall
+edge is the slower one in every variant.
+
+Now ``slew_base`` takes its own copies of the two buses from ``bbm``, the
+turn-on device of each leg driver takes its gate from a node of its own
+(``pmf``, ``nmf``) that the mode switch holds off in slow mode, so no device is
+in series with it, and ``dnb`` is pulled down by a 16 um pair. The ``data``
+testbench at slow gives a fast-mode ``delay`` of 2.84 ns.
+
+Non-overlap lost when the turn-on got faster
+--------------------------------------------
+
+With the turn-on devices on their own gates, the turn-on at fast became about
+0.15 ns faster, and the gap between the base gates (``overlap``) fell to 0.02
+and -0.01 ns at fast with code 11 in ``tb/blocks/slew.sp``. Stronger turn-off
+stages alone brought it back only with the fall delay at slow near 3.0 ns,
+because ``pm`` and ``nm`` carry the power-up hold capacitors, which were most
+of their load. Each hold capacitor now hangs from its node through a 10 kohm
+``res_high_po``. Its time constant of a few ns is short against any supply
+ramp, and ``powerup`` at slow_cold still gives ``powerup_conduction`` of
+0.87 uA. With 4.5 um per LSB in ``XNPM`` and ``XPNM`` and faster first stages,
+the block testbench gives gaps of 0.14 ns at fast and fall delays of 2.93 ns at
+slow (code 17), and the ``data`` testbench an ``overlap`` of 0.141 ns at fast.
+
+Gate of the lightest leg kicked by its neighbours
+-------------------------------------------------
+
+With every leg gate recorded in the ``data`` testbench, the gate of a disabled
+weight-1 leg moved 0.27 V below VSSD (``gn0``) and 0.17 V above VDDIO
+(``gp0``) at slow while the enabled gates switched. Inside the drawn legs its
+trunk runs beside the others', and its own turn-off device, sized for 1.4 LSB,
+held it too weakly. The turn-off devices of every driver are now sized for at
+least 3.5 LSB, which leaves 0.15 V.
+
+Base gates kicked when the slow branches released
+-------------------------------------------------
+
+In the slow burst ``gn_base`` rose 0.38 V above VDDIO at fast and ``gp_base``
+fell 0.23 V below VSSD. The long branch devices of ``slew_base`` couple their
+gate edge onto the base gate through their channel, and they released on the
+same bus edge that starts the turn-off, two stages before the turn-off device
+conducts. The bus copies that feed ``slew_base`` now release about 0.3 ns late
+(1 um pull-up and pull-down devices on the release edge), so the turn-off device
+holds the gate when the kick comes. The worst excursion of any gate in
+``tb/blocks/slew.sp`` fell to 0.12 V at slow and 0.10 V at fast.
