@@ -1,6 +1,6 @@
 * Leg gate driver
 
-.subckt leg_driver up dnb slow slowb en_pu en_pdb gp gn VDDIO VSSD params: weight=1 hold=20 ramp_p=0.3 ramp_n=0.4 ramp_length=3 off_min=3.5
+.subckt leg_driver up dnb slow slowb en_pu en_pdb gp gn VDDIO VSSD params: weight=1 hold=20 ramp_p=0.3 ramp_n=0.25 ramp_length=5 off_min=3.5
 
 * Scale with leg weight
 * Widths scale with weight+0.4 rather than weight, because every gate net carries a fixed 100 um of wire (about 0.4 LSB of load).

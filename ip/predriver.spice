@@ -19,17 +19,23 @@ xwire_dnb_s dnb_s VSSD wireload length=60 vias=2
 xwire_slew_h slew_h VSSD wireload length=150 vias=3
 xwire_slew_hb slew_hb VSSD wireload length=150 vias=3
 
+* Late phases for the binary legs
+* With slew_h low, as por holds it, up_held stays low and dn_free high, so the binary legs follow up and dnb as in fast mode.
+xslew_delay up dnb slew_h slew_hb up_held dn_free VDDIO VSSD slew_delay
+xwire_up_held up_held VSSD wireload length=350 vias=6
+xwire_dn_free dn_free VSSD wireload length=350 vias=6
+
 * Slow turn-on of the base leg
 xslew_base up_s dnb_s slew_h slew_hb pu0 pu1 pu2 pu3 pu4 pd0b pd1b pd2b pd3b pd4b gp_base gn_base VDDIO VSSD slew_base
 
 * Leg drivers
-* In slow mode every leg turns on through its own weak ramp device, and slew_base also carries the base leg through its dead travel.
+* In slow mode slew_base turns the base leg on at the edge, each binary leg's weak ramp device starts its turn-on, and the binary legs' fast turn-on devices join after the delay of slew_delay.
 xdrv_base up dnb slew_h slew_hb VDDIO VSSD gp_base gn_base VDDIO VSSD leg_driver weight=12 hold=4
-xdrv_b0 up dnb slew_h slew_hb pu0 pd0b gp0 gn0 VDDIO VSSD leg_driver weight=1
-xdrv_b1 up dnb slew_h slew_hb pu1 pd1b gp1 gn1 VDDIO VSSD leg_driver weight=2
-xdrv_b2 up dnb slew_h slew_hb pu2 pd2b gp2 gn2 VDDIO VSSD leg_driver weight=4
-xdrv_b3 up dnb slew_h slew_hb pu3 pd3b gp3 gn3 VDDIO VSSD leg_driver weight=8
-xdrv_b4 up dnb slew_h slew_hb pu4 pd4b gp4 gn4 VDDIO VSSD leg_driver weight=16
+xdrv_b0 up dnb up_held dn_free pu0 pd0b gp0 gn0 VDDIO VSSD leg_driver weight=1
+xdrv_b1 up dnb up_held dn_free pu1 pd1b gp1 gn1 VDDIO VSSD leg_driver weight=2
+xdrv_b2 up dnb up_held dn_free pu2 pd2b gp2 gn2 VDDIO VSSD leg_driver weight=4
+xdrv_b3 up dnb up_held dn_free pu3 pd3b gp3 gn3 VDDIO VSSD leg_driver weight=8
+xdrv_b4 up dnb up_held dn_free pu4 pd4b gp4 gn4 VDDIO VSSD leg_driver weight=16
 
 * Leg gate feeds to the edge of the drawn legs
 * The wiring inside the legs comes from their extraction.

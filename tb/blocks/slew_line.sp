@@ -3,6 +3,7 @@
 .include ../../ip/ls_data.spice
 .include ../../ip/ls_static.spice
 .include ../../ip/bbm.spice
+.include ../../ip/slew_delay.spice
 .include ../../ip/slew_base.spice
 .include ../../ip/leg_driver.spice
 .include ../../ip/wireload.spice
