@@ -217,13 +217,32 @@ Slew-rate control
 With ``slew`` high the pad's 20-80% edges into 10 pF are at least twice as long
 as with ``slew`` low, at most 4.0 ns, and the core-to-pad delay is at most
 5.0 ns. Use the slow mode where the flash runs below 50 MHz and crosstalk or EMI
-matters more than delay. The base leg turns on at the edge and the five binary
-legs after one RC delay, so the conductance rises in a step. At fast and code
-16 the binary gates cross VDDIO/2 3.0 to 3.6 ns after the base gate. Every leg
-turns off at full speed in both modes, and the calibrated impedance is the
-same in both, because every leg gate still reaches its rail. Change ``slew``
-only while ``oe`` is low. A change with the pad driven is not covered by any
-testbench. While VDD is absent ``por`` forces the fast mode.
+matters more than delay. The base leg turns on at the edge. Each binary leg
+starts to turn on at the same edge through a weak ramp device in its driver, and
+its fast turn-on device joins after one RC delay. Every leg turns off at full
+speed in both modes, and the calibrated impedance is the same in both, because
+every leg gate still reaches its rail. Change ``slew`` only while ``oe`` is low.
+A change with the pad driven is not covered by any testbench. While VDD is
+absent ``por`` forces the fast mode.
+
+The slow mode is meant for a short trace or a load near the pad. On a longer
+trace the base leg carries most of the conductance until the binary legs join,
+and the far end of the line then stands inside the threshold band of a 3.3 V
+input (0.3 to 0.7 VDDIO) while the source is still unmatched. A slow-mode edge
+turns back inside that band, as the figure below shows, and a clock edge that
+turns back there can be seen twice. Drive a clock or strobe on a trace of more
+than a few cm in the fast mode, which turns back by nothing on any of the lines.
+
+.. figure:: line.png
+   :width: 100%
+
+   Far end of a 1 ns 50 ohm line with 10 pF, in both modes, at tt and at fast
+   (codes from the model's search at each corner, extracted legs, other blocks
+   schematic). Runs: ``signoff sim tb/datasheet.toml line --corner C --samples 0
+   --out build/datasheet/line_C`` for C = tt, fast, drawn by
+   ``scripts/plot_line.py``.
+
+LINE_TABLE
 
 Recalibration
 ~~~~~~~~~~~~~

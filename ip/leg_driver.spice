@@ -24,7 +24,7 @@ XNPM pm pn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={4.5*size} l=0.5 ad={0.29*4.
 XPPO gp pm VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={5*off_size} l=0.5 ad={0.29*5*off_size} as={0.29*5*off_size} pd={2*(5*off_size+0.29)} ps={2*(5*off_size+0.29)}
 
 * Fast turn-on phase to gp
-* pmf = pn low and fast mode. The split gate keeps the mode switch out of series with the turn-on device.
+* pmf = pn low and slow low. The split gate keeps the mode switch out of series with the turn-on device. The base driver takes slew_h on slow, and the binary drivers take up_held, which frees them once the slow-mode delay has run out.
 XPF1 pf1 slow VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={3*size} l=0.5 ad={0.29*3*size} as={0.29*3*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
 XPF2 pmf pn pf1 VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={3*size} l=0.5 ad={0.29*3*size} as={0.29*3*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
 XNF1 pmf pn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={1*size} l=0.5 ad={0.29*1*size} as={0.29*1*size} pd={2*(1*size+0.29)} ps={2*(1*size+0.29)}
@@ -32,7 +32,7 @@ XNF2 pmf slow VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0
 XNPO gp pmf VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={3*size} l=0.5 ad={0.29*3*size} as={0.29*3*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
 
 * Slow turn-on ramp of gp
-* A long weak device on pm, on in both modes, so gp is driven at every instant. In slow mode it alone turns the leg on, at a rate per unit size that is the same for every weight, so the binary legs' conductance rises without a step.
+* A long weak device on pm, on in both modes, so gp is driven at every instant. In slow mode it starts the leg's turn-on at the edge, at the same rate per LSB for every weight, until the fast turn-on device joins. 5 um channels keep it weak enough at fast that the slow-mode edge stays twice the fast-mode edge.
 XNPS gp pm VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={max(0.42, ramp_p*size)} l={ramp_length} ad={0.29*max(0.42, ramp_p*size)} as={0.29*max(0.42, ramp_p*size)} pd={2*(max(0.42, ramp_p*size)+0.29)} ps={2*(max(0.42, ramp_p*size)+0.29)}
 
 * Hold pm low while VDDIO ramps
@@ -59,7 +59,7 @@ XNNM nm nn VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={0.5*size} l=0.5 ad={0.29*0.
 XNNO gn nm VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={3*off_size} l=0.5 ad={0.29*3*off_size} as={0.29*3*off_size} pd={2*(3*off_size+0.29)} ps={2*(3*off_size+0.29)}
 
 * Fast turn-on phase to gn
-* nmf = nn high and fast mode, split from nm as on the pull-up side
+* nmf = nn high and slowb high, split from nm as on the pull-up side. The binary drivers take dn_free on slowb.
 XNG1 nmf nn ng1 VSSD sky130_fd_pr__nfet_g5v0d10v5 w={2*size} l=0.5 ad={0.29*2*size} as={0.29*2*size} pd={2*(2*size+0.29)} ps={2*(2*size+0.29)}
 XNG2 ng1 slowb VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w={2.5*size} l=0.5 ad={0.29*2.5*size} as={0.29*2.5*size} pd={2*(2.5*size+0.29)} ps={2*(2.5*size+0.29)}
 XPG1 nmf nn VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={1.5*size} l=0.5 ad={0.29*1.5*size} as={0.29*1.5*size} pd={2*(1.5*size+0.29)} ps={2*(1.5*size+0.29)}
@@ -67,7 +67,7 @@ XPG2 nmf slowb VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 XPNO gn nmf VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={4*size} l=0.5 ad={0.29*4*size} as={0.29*4*size} pd={2*(4*size+0.29)} ps={2*(4*size+0.29)}
 
 * Slow turn-on ramp of gn
-* The PMOS ramp is twice as wide for its lower mobility.
+* The PMOS ramp is 0.25 um per LSB, narrower than the NMOS one, because the pull-down edge in slow mode was the shorter one at fast.
 XPNS gn nm VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={max(0.42, ramp_n*size)} l={ramp_length} ad={0.29*max(0.42, ramp_n*size)} as={0.29*max(0.42, ramp_n*size)} pd={2*(max(0.42, ramp_n*size)+0.29)} ps={2*(max(0.42, ramp_n*size)+0.29)}
 
 * Hold nm high while VDDIO ramps

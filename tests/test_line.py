@@ -144,10 +144,21 @@ def test_measure_reads_known_delays(tmp_path, rise_delay, fall_delay):
         assert figures[f"overshoot_{mode}"] == 0.0
 
 
-def test_far_end_too_slow_for_its_half_period_fails(tmp_path):
+def test_far_end_too_slow_for_its_half_period_has_no_reversal(tmp_path):
     print("a far end that finishes a rising edge after the next din edge")
+    figures = line.measure(write_table(tmp_path / "line_1ns.txt", line_columns(10.0e-9, 2.0e-9)), VDD, VDDIO)
+    for mode in line.MODES:
+        assert figures[f"reversal_{mode}"] is None
+        assert figures[f"unfinished_{mode}"] and all("rise edge" in problem for problem in figures[f"unfinished_{mode}"])
+    assert figures["delay_rise"] == pytest.approx(10.0e-9, abs=0.02e-9)
+
+
+def test_turn_back_of_an_unfinished_edge_fails():
+    print("a rising edge that stops inside the band")
     with pytest.raises(WaveformError):
-        line.measure(write_table(tmp_path / "line_1ns.txt", line_columns(10.0e-9, 2.0e-9)), VDD, VDDIO)
+        line.turn_back(ramp(0.0, VDDIO / 2), LOW, HIGH, "rise")
+    with pytest.raises(WaveformError):
+        line.turn_back(ramp(VDDIO, VDDIO / 2), LOW, HIGH, "fall")
 
 
 def test_far_end_that_never_answers_fails(tmp_path):

@@ -204,7 +204,11 @@ def window(trace, names, start, stop):
 
 
 def measure(path, vdd, vddio):
-    """Reversal and overshoot of the far end in each mode, and the fast-mode delay, in V and s."""
+    """Reversal and overshoot of the far end in each mode, and the fast-mode delay, in V and s.
+
+    A mode with an edge that does not get through the band before the next din edge has reversal None,
+    and its edges are listed under unfinished_MODE.
+    """
     trace = read(path)
     din_edges = sorted([(time, sense) for sense in ("rise", "fall")
                         for time in crossings(trace.time, trace["v(din)"], vdd / 2, sense)])
@@ -225,16 +229,19 @@ def measure(path, vdd, vddio):
     figures = {}
     for mode, (start, stop, first, last) in windows.items():
         time, din, far, supply = window(trace, ("time", "v(din)", "v(far)", "v(vddio)"), start, stop)
-        reversals = [0.0]
+        reversals, unfinished = [0.0], []
         for sense, edge_start, edge_stop in spans(din_edges, first, last, stop):
             edge = [value for t, value in zip(time, far) if edge_start <= t <= edge_stop]
             try:
                 reversals.append(turn_back(edge, low, high, sense))
             except WaveformError as problem:
-                raise WaveformError(f"{trace.source}, {mode} mode, din edge at {edge_start:.4g} s: {problem}") from None
-        if len(reversals) == 1:
+                unfinished.append(f"{trace.source}, {mode} mode, din edge at {edge_start:.4g} s: {problem}")
+        if len(reversals) + len(unfinished) == 1:
             raise WaveformError(f"{trace.source}: no din edge reaches the pad in {mode} mode")
-        figures[f"reversal_{mode}"] = max(reversals)
+
+        # An edge still inside the band at the next din edge has no turn-back to report, so the mode gets none
+        figures[f"reversal_{mode}"] = None if unfinished else max(reversals)
+        figures[f"unfinished_{mode}"] = unfinished
         figures[f"overshoot_{mode}"] = overshoot(far, supply)
         if mode == "fast":
             delays = edge_delays(time, din, far, vdd / 2, vddio / 2, last_start=last)
@@ -280,10 +287,13 @@ def main():
             problems.append(str(problem))
 
     # Print the parts, then the worst of each
-    reversals, overshoots = {}, {}
+    reversals, overshoots, unfinished = {}, {}, []
     for length, figures in results.items():
         for mode in MODES:
-            reversals[f"reversal_{mode}_{length}_v"] = figures[f"reversal_{mode}"]
+            if figures[f"reversal_{mode}"] is None:
+                unfinished += figures[f"unfinished_{mode}"]
+            else:
+                reversals[f"reversal_{mode}_{length}_v"] = figures[f"reversal_{mode}"]
             overshoots[f"overshoot_{mode}_{length}_v"] = figures[f"overshoot_{mode}"]
         for sense in ("rise", "fall"):
             print(f"delay_{sense}_fast_{length}_ns = {figures[f'delay_{sense}'] * 1e9:.6g}")
@@ -295,7 +305,14 @@ def main():
         for problem in problems:
             print(f"line: {problem}", file=sys.stderr)
         return 1
-    for figure, parts in (("line_reversal_v", reversals), ("line_overshoot_v", overshoots)):
+    # Leave line_reversal_v unprinted, so that its row fails, where an edge never got through the band
+    if unfinished:
+        for problem in unfinished:
+            print(f"line: line_reversal_v is not printed: {problem}", file=sys.stderr)
+        figures = (("line_overshoot_v", overshoots),)
+    else:
+        figures = (("line_reversal_v", reversals), ("line_overshoot_v", overshoots))
+    for figure, parts in figures:
         name, value = worst(parts)
         print(f"line: {figure} comes from {name}", file=sys.stderr)
         print(f"{figure} = {value:.6g}")

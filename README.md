@@ -20,9 +20,10 @@ the two.
 ![The drawn legs](doc/legs.png)
 
 ```
+ predriver:
  din, oe ──► ls_data ─► bbm ─┬─► slew_base ─► base leg_driver ──┬─► main pull-up (VDDIO) ─┐
  (VDD)                       └─► slew_delay ─► 5 leg_driver ───┴─► main pull-down (VSSD) ┴─► PAD
- slew ─► ls_static ─► slew_base, slew_delay
+ slew ─► ls_static ─► slew_base, slew_delay, leg_driver
  clk, rst_n ─► zq_search ─► codes ─► ls_static ─► rep_driver
                    ▲                                  │
                    └── latch ◄── preamp A: ZQ / tap_hi ◄── RPU1 ─ ZQ ─ 200 ohm ─ VSSA
@@ -155,18 +156,26 @@ VDDIO settles, until a recalibration or the next reset.
 With `slew` low the pad switches at full speed (about 1.1 ns 20-80% into 10 pF
 at tt). With `slew` high every 20-80% edge is at least twice as long, for
 boards where the flash runs below 50 MHz and crosstalk or EMI matters more than
-delay. The slow mode steps the conductance rather than slowing each gate. The
-base leg (`slew_base`) turns on at the edge, first through two clamps that carry
-its gate through the dead travel up to threshold and then through five small
-branches weighted by the calibrated code. The binary legs turn on later, after
-one RC delay in the VDDIO domain (`slew_delay`). In the `slew` block testbench
-at fast and code 16 their gates cross VDDIO/2 3.0 to 3.6 ns after the base
-gate's (schematic, legs extracted). Every leg
-turns off at full speed in both modes, and every gate still reaches its rail, so
-the DC impedance does not depend on the mode. `slew` is shifted to VDDIO by its
-own `ls_static`, which `por` forces to fast mode. Change `slew` only while `oe`
-is low. A change with the pad driven switches the gate drive in the middle of
-an edge, which no testbench covers.
+delay. The slow mode raises the conductance in two parts rather than slowing
+each gate. The base leg (`slew_base`) turns on at the edge, first through two
+clamps that carry its gate through the dead travel up to threshold and then
+through five small branches weighted by the calibrated code. Each binary leg
+starts to turn on at the same edge through a long weak device in its own driver,
+and its fast turn-on device joins after one RC delay in the VDDIO domain
+(`slew_delay`). Every leg turns off at full speed in both modes, and every gate
+still reaches its rail, so the DC impedance does not depend on the mode. `slew`
+is shifted to VDDIO by its own `ls_static`, which `por` forces to fast mode.
+Change `slew` only while `oe` is low. A change with the pad driven switches the
+gate drive in the middle of an edge, which no testbench covers.
+
+At the far end of a 50 ohm trace the slow mode is not yet monotonic. While the
+base leg carries most of the conductance, the far end of a 1 ns line stands
+inside the threshold band of a 3.3 V flash input, and the unmatched source
+re-reflects the far-end capacitor's dip, so a slow-mode edge turns back inside
+the band by up to about 0.15 V (`line_reversal`, on `signoff/pending` with its
+figures and three recorded attempts). The fast mode turns back by nothing on
+any line. Use the fast mode for a clock or strobe on a trace longer than a few
+cm.
 
 | Row (project's) | Limit | Corners |
 |---|---|---|
@@ -175,11 +184,24 @@ an edge, which no testbench covers.
 | `slow_delay`: slow-mode core-to-pad delay, worse edge | at most 5.0 ns | every |
 | `slow_duty`, `slow_swing`: as `duty` and the swing row, slow mode, 50 MHz into 10 pF | 45 to 55%; at least 90% | every |
 | `overlap`: gap between one half's base gate coming within 0.8 V of its off rail and the other's leaving its own by 0.8 V, both modes and edges | at least 0.1 ns | every |
+| `gate_excursion`: largest excursion of any of the twelve leg gates beyond VDDIO or below VSSD, both bursts of `data` | at most 0.2 V | every |
+| `delay_budget`: fast-mode `delay` of `data`, against the data path's timing budget | at most 3.0 ns | every |
+| `line_reversal`: largest turn-back of the far end inside 0.3 to 0.7 VDDIO, every edge, both modes, 0.4, 1 and 2 ns lines | at most 0.05 V | every |
+| `line_overshoot`: far end beyond VDDIO or below VSSD, both modes, the same lines | at most 0.3 V | every |
+| `line_delay`: `din` to the far end of the 1 ns line at VDDIO/2, fast mode, worse edge | at most 4.5 ns | every |
 
 Every row of the specification runs with `slew` low. The `data` testbench
 drives a fast burst, takes `oe` low while `slew` rises, and drives a slow burst.
+The `line` testbench (`zqpad/line.py`) pins each corner's codes from the
+model's search through the shifters, as `untrimmed` pins code 16 (the model
+agrees with a transistor calibration within 1 LSB), and drives the same two
+bursts into 50 ohm lines of 0.4, 1 and 2 ns, each an LC ladder of 25 ps
+sections with 10 pF at the far end. `zq_driver`, `untrimmed`, `shift` and
+`line` all instance the one data path of `ip/predriver.spice`.
 
 ![Pad in both modes](doc/pad.png)
+
+![Far end of the 1 ns line in both modes](doc/line.png)
 
 ## Calibration
 
