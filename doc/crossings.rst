@@ -83,15 +83,15 @@ Results
      - 51.00 and 50.89
      - 49.52 and 50.42
    * - ``predriver_path``: pad rise and fall from ``din`` (ns)
-     - 2.48 and 2.61
-     - 2.10 and 2.24
-     - 1.84 and 1.93
-     - 2.80 and 2.95
-   * - ``predriver_path``: non-overlap, rise and fall (ns)
-     - 0.35 and 0.37
-     - 0.27 and 0.31
-     - 0.21 and 0.24
-     - 0.44 and 0.48
+     - 2.31 and 2.48
+     - 1.99 and 2.13
+     - 1.74 and 1.85
+     - 2.61 and 2.79
+   * - ``predriver_path``: non-overlap of ``dnb`` and ``up``, rise and fall (ns)
+     - 0.17 and 0.36
+     - 0.08 and 0.30
+     - 0.06 and 0.23
+     - 0.21 and 0.46
    * - ``comparator``: offset, pair A and pair B (mV)
      - -0.020 and -0.019
      - -0.024 and -0.020
@@ -143,8 +143,13 @@ BENCH --corner CORNER --samples 0`` runs of the current ``por`` and
 ``clock_monitor`` at each crossing, made one by one outside ``make crossings``
 while those testbenches were built. The ``predriver_path`` rows come from
 ``signoff sim tb/crossings.toml predriver_path --corner CORNER --samples 0``
-runs of the pre-driver of this release, with the slow-mode gate stacks and the
-capacitors that hold each pull-up gate near VDDIO during a VDDIO ramp. The
+runs of the ``predriver`` subcircuit of commit cc6810c at code 10001. The
+non-overlap there is taken at the ``bbm`` outputs, before the leg drivers. The
+wider pull-down inputs of the leg drivers load ``dnb`` more than before, so its
+rising edge comes later and this gap is smaller than in the previous release
+(0.21 ns at ``ff_res_high``), while the leg drivers' faster turn-off keeps the
+gap at the base gates, which the ``overlap`` row judges, at 0.17 ns or more at
+both pre-driver crossings (Slow mode at the pre-driver crossings, below). The
 other rows are from the last ``make crossings`` run, which came before the
 leg-driver hold capacitors and the reset release synchroniser and has not been
 repeated since. Every figure meets the rows of the four sign-off corners. With
@@ -156,14 +161,15 @@ which covers the crossing run of the review's finding 3.
 Slow mode at the pre-driver crossings
 -------------------------------------
 
-The ``slew`` block testbench (``tb/blocks/slew.sp``) drives the shifters, the
-break-before-make, both delay blocks and the six leg drivers into the extracted
-legs and 10 pF at code 16, with a 50 MHz pattern in fast mode, ``oe`` low while
-``slew`` rises, then the same pattern in slow mode. It ran at the two crossings
-that stress the pre-driver with ``signoff sim tb/crossings.toml slew --corner
-CORNER --samples 0`` on the design of this release. Edges are 20-80%, delays
-run from ``din`` at the shifter input to the pad at VDDIO/2, and the gap is the
-``overlap`` figure of the base-leg gates.
+The ``slew`` block testbench (``tb/blocks/slew.sp``) drives the ``predriver``
+subcircuit into the extracted legs and 10 pF at code 16, with a 50 MHz pattern
+in fast mode, ``oe`` low while ``slew`` rises, then the same pattern in slow
+mode. The ``line`` testbench drives the same data path at the codes of the
+model's search into the 0.4, 1 and 2 ns lines. Both ran at the two crossings
+that stress the pre-driver, with ``signoff sim tb/crossings.toml BENCH --corner
+CORNER --samples 0`` on commit cc6810c. Edges are 20-80%, delays run from
+``din`` at the shifter input to the pad at VDDIO/2 (to the far end for the
+line), and the gap is the ``overlap`` figure of the base-leg gates.
 
 .. list-table::
    :header-rows: 1
@@ -175,27 +181,42 @@ run from ``din`` at the shifter input to the pad at VDDIO/2, and the gap is the
      - 1.20 and 1.21
      - 0.94 and 0.98
    * - slow mode: edge, rise and fall (ns)
-     - 3.04 and 3.04
-     - 2.48 and 2.48
+     - 3.00 and 2.91
+     - 2.43 and 2.36
    * - edge ratio, rise and fall
-     - 2.53 and 2.51
-     - 2.62 and 2.53
+     - 2.50 and 2.40
+     - 2.57 and 2.41
    * - fast mode: delay, rise and fall (ns)
-     - 2.54 and 2.71
-     - 2.15 and 2.34
+     - 2.32 and 2.50
+     - 2.00 and 2.15
    * - slow mode: delay, rise and fall (ns)
-     - 4.19 and 4.01
-     - 3.37 and 3.31
+     - 4.09 and 3.93
+     - 3.33 and 3.23
    * - smallest gate gap, fast and slow mode (ns)
-     - 0.360 and 0.299
-     - 0.215 and 0.184
+     - 0.263 and 0.368
+     - 0.174 and 0.290
    * - slow mode: pad high and low at the end of each half-period (V)
-     - 2.949 and 0.025
-     - 3.596 and 0.003
+     - 2.968 and 0.018
+     - 3.598 and 0.002
+   * - largest leg-gate excursion beyond its rails (V)
+     - 0.109
+     - 0.124
+   * - line: codes from the model
+     - 18/18
+     - 14/14
+   * - line: slow-mode turn-back in the band (V)
+     - 0.184 (2 ns line)
+     - 0.185 (1 ns line)
+   * - line: overshoot (V)
+     - 0.190
+     - 0.227
+   * - line: ``din`` to far end of the 1 ns line, fast mode (ns)
+     - 3.41
+     - 3.15
 
 Both crossings meet the slow-mode rows of the four sign-off corners (ratio at
-least 2.0, edge at most 4.0 ns, delay at most 5.0 ns, gap at least 0.1 ns).
-Code 16 is two codes stronger than the calibrated code at ``ff_hot_1v62`` (14)
-and two weaker than at ``ss_cold_3v0`` (18), so the edges of the first are a
-little faster, and those of the second a little slower, than a calibrated
-part's.
+least 2.0, edge at most 4.0 ns, delay at most 5.0 ns, gap at least 0.1 ns) and
+the gate excursion (at most 0.2 V). On the lines they meet ``line_overshoot``
+and ``line_delay``, and miss ``line_reversal`` as the sign-off corners do. The
+fast mode turns back by nothing on any line.
+

@@ -242,7 +242,34 @@ than a few cm in the fast mode, which turns back by nothing on any of the lines.
    --out build/datasheet/line_C`` for C = tt, fast, drawn by
    ``scripts/plot_line.py``.
 
-LINE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (codes)
+     - Turn-back in the band, slow mode (V)
+     - Overshoot, fast and slow mode (V)
+     - ``din`` to far end of the 1 ns line, fast mode (ns)
+   * - tt (16/16)
+     - 0.160 (1 ns line)
+     - 0.192 and 0.138 (2 ns line)
+     - 3.19
+   * - fast (11/11)
+     - 0.143 (1 ns line)
+     - 0.241 and 0.183 (2 ns line)
+     - 2.80
+   * - slow_cold (17/17)
+     - 0.254 (1 ns line)
+     - 0.231 and 0.210 (2 ns line)
+     - 3.15
+   * - slow (22/22)
+     - none: on the 2 ns line a slow-mode edge stays inside the band past the next ``din`` edge
+     - 0.177 and 0.141 (2 ns line)
+     - 3.77
+
+The fast mode turns back by nothing on every line at every corner. The figures
+come from ``signoff sim`` runs of the ``line`` testbench on commit cc6810c
+(extracted legs, other blocks schematic; the slow corner on commit 2aa8c06,
+whose testbench prints the other figures when an edge does not finish).
 
 Recalibration
 ~~~~~~~~~~~~~
@@ -547,7 +574,7 @@ Pad at 50 MHz
 
    Pad voltage at 50 MHz into 10 pF after calibration, in fast mode at tt, slow
    and fast, and in both modes at tt (extracted legs, other blocks schematic).
-   Runs of commit cea4cca: ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
+   Runs of commit cc6810c: ``signoff sim tb/datasheet.toml data --corner C --samples 0 --out
    build/datasheet/data_C`` for C = tt, slow, fast, drawn by
    ``scripts/plot_pad.py``.
 
@@ -560,43 +587,43 @@ Pad at 50 MHz
      - Swing (% of VDDIO)
      - 20-80% edge, slower sense (ns)
    * - tt, fast mode
-     - 2.450
-     - 50.80
+     - 2.246
+     - 50.65
      - 99.998
      - 1.108
    * - tt, slow mode
-     - 3.751
-     - 49.14
-     - 99.94
-     - 2.790
+     - 3.672
+     - 49.07
+     - 99.96
+     - 2.735
    * - slow, fast mode
-     - 3.120
-     - 51.02
-     - 99.992
-     - 1.156
+     - 2.845
+     - 50.85
+     - 99.995
+     - 1.155
    * - slow, slow mode
-     - 4.826
-     - 49.69
-     - 99.243
-     - 3.555
+     - 4.763
+     - 49.45
+     - 99.59
+     - 3.462
    * - fast, fast mode
-     - 1.972
-     - 50.74
+     - 1.838
+     - 50.64
      - 99.999
-     - 1.046
+     - 1.042
    * - fast, slow mode
-     - 2.888
-     - 49.02
-     - 99.993
-     - 2.174
+     - 2.798
+     - 49.12
+     - 99.995
+     - 2.111
 
-The same runs give a slow-mode edge ratio of 2.513 at tt, 3.076 at slow and
-2.055 at fast, and a base-gate gap (``overlap``) of 0.235, 0.361 and 0.145 ns.
-The three-high gate stacks that the slow mode needs add about 0.2 to 0.3 ns to
-the fast-mode delay against the previous release (2.24 ns at tt, 2.84 ns at
-slow). The pull-up gate capacitors that hold the legs off on a VDDIO ramp
-leave the fast-mode delay unchanged and add 0.06 ns to the slow-mode delay at
-slow.
+The same runs give a slow-mode edge ratio of 2.405 at tt, 2.814 at slow and
+2.016 at fast, a base-gate gap (``overlap``) of 0.214, 0.322 and 0.134 ns, and a
+largest leg-gate excursion beyond its rails of 0.134, 0.120 and 0.150 V. The
+turn-on device of each leg driver now takes its gate from a node of its own,
+which the mode switch holds off in slow mode, so the fast-mode delay is back
+below the 3.0 ns of the data path's timing budget (2.45 and 3.12 ns at tt and
+slow in the previous release).
 
 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
@@ -807,7 +834,7 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
    * - Pad swing at 50 MHz into 10 pF
      - at least 90%
      - 99.998%
-     - 99.992% (slow)
+     - 99.995% (slow)
    * - Calibrated pull-up impedance
      - 42.5 to 57.5 ohm
      - 50.02 ohm
@@ -832,46 +859,62 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - at most 1 LSB
      - 0
      - 0
-   * - Core-to-pad delay, worse edge
-     - at most 4 ns
-     - 2.45 ns
-     - 3.12 ns (slow)
+   * - Core-to-pad delay, worse edge (also the data path budget)
+     - at most 4 ns (3.0 ns)
+     - 2.25 ns
+     - 2.84 ns (slow)
    * - Duty cycle at 50 MHz
      - 45 to 55%
-     - 50.81%
-     - 51.02% (slow)
+     - 50.65%
+     - 50.91% (slow_cold)
    * - Extracted against schematic delay (slow)
      - at most 0.4 ns
      - 
-     - 0.029 ns
+     - 0.025 ns
    * - Idle VDDIO current, pad static (tt)
      - at most 1 uA
-     - 0.026 uA
+     - 0.027 uA
      - 
    * - Slow mode: edge over the fast-mode edge
      - at least 2.0
-     - 2.51
-     - 2.052 (fast)
+     - 2.40
+     - 2.016 (fast)
    * - Slow mode: 20-80% edge
      - at most 4.0 ns
-     - 2.79 ns
-     - 3.56 ns (slow)
+     - 2.74 ns
+     - 3.46 ns (slow)
    * - Slow mode: core-to-pad delay
      - at most 5.0 ns
-     - 3.75 ns
-     - 4.83 ns (slow)
+     - 3.67 ns
+     - 4.76 ns (slow)
    * - Slow mode: duty cycle
      - 45 to 55%
-     - 49.16%
-     - 49.03% (fast)
+     - 49.07%
+     - 49.07% (tt)
    * - Slow mode: swing
      - at least 90%
-     - 99.94%
-     - 99.23% (slow)
+     - 99.96%
+     - 99.59% (slow)
    * - Base-gate gap, both modes and edges
      - at least 0.1 ns
-     - 0.233 ns
-     - 0.145 ns (fast)
+     - 0.214 ns
+     - 0.134 ns (fast)
+   * - Leg-gate excursion beyond the rails, both modes
+     - at most 0.2 V
+     - 0.134 V
+     - 0.150 V (fast)
+   * - Far end of 50 ohm lines, slow mode: turn-back in the band
+     - at most 0.05 V
+     - 0.160 V
+     - 0.254 V (slow_cold), none at slow, unmet
+   * - Far end of 50 ohm lines: overshoot
+     - at most 0.3 V
+     - 0.192 V
+     - 0.241 V (fast)
+   * - Far end of the 1 ns line: delay, fast mode
+     - at most 4.5 ns
+     - 3.19 ns
+     - 3.77 ns (slow)
    * - Model codes against the transistors (model)
      - at most 1 LSB
      - 0
@@ -910,8 +953,8 @@ come from the separate ``signoff sim`` runs of ``make datasheet``.
      - 1.72 uA (slow_cold), unmet
    * - Pad current less the pad net's C dV/dt (powerup)
      - at most 1 uA
-     - 0.654 uA
-     - 0.844 uA (slow_cold)
+     - 0.703 uA
+     - 0.871 uA (slow_cold)
    * - Legs off after VDD falls through 1.0 V while driving
      - at most 1000 ns
      - 345 ns
@@ -957,6 +1000,14 @@ These rows are unmet or not built in this release. Each stands in
        is the pad capacitance following the testbench's VDDIO/2 load while
        VDDIO is removed, which no leg conducts. Four attempts are recorded
        with the row.
+   * - ``line_reversal``
+     - open, out of reach
+     - the slow mode's far end turns back inside 0.3 to 0.7 VDDIO by 0.160 V at
+       tt, 0.143 V at fast and 0.254 V at slow_cold on the 1 ns line, and at
+       slow a slow-mode edge on the 2 ns line stays inside the band past the
+       next ``din`` edge (``signoff sim`` runs of the ``line`` testbench on
+       commit cc6810c, extracted legs). The fast mode turns back by nothing.
+       Three attempts are recorded with the row.
    * - ``model_sweep``
      - open
      - with the supply terms read by bisection, a 100 mV VDD step at every

@@ -411,3 +411,83 @@ Third review of the plan for the later modes
        histograms also run the threshold shift of the ``cal`` square, which
        makes 16 of 16 transistor samples at 11 a 3.3% outcome at fast
        (doc/model.rst). ``model_sweep`` stays open.
+
+Fourth review: the slow mode on a line, and the plan for the later stages
+-------------------------------------------------------------------------
+
+The built slow mode was run on 50 ohm lines with a flash input at the far end,
+and the revised plan was read against the specification and the built circuit.
+Findings 4.4 to 4.6 belong to later stages (the VDDIO-valid detector, the IBIS
+view and the assembled core) and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 4.1
+     - While only the base leg conducts in slow mode, the far end of a 50 ohm
+       line stands inside the threshold band of a 3.3 V input until the binary
+       legs arrive, and the unmatched source re-reflects the far-end
+       capacitor's dip, so the edge turns back inside the band.
+     - high
+     - Raise the conductance without a plateau, and judge it on lines of 0.4,
+       1 and 2 ns with 10 pF, band 0.3 to 0.7 VDDIO, on the same data path as
+       the driver.
+     - ``tb/blocks/slew_line.sp`` and the ``line`` testbench with the rows
+       ``line_reversal``, ``line_overshoot`` and ``line_delay``. Three schemes
+       were run (doc/attempts, ``line_reversal_1`` to ``_3``): a weak ramp per
+       binary leg, a code-weighted ramp mirrored into each binary leg, and a
+       clamp per binary leg. Each either removed the turn-back only by taking
+       the slow-mode edge at fast below twice the fast-mode edge, or left it.
+       The release keeps the delayed binary turn-on with a weak ramp beside it.
+       ``line_reversal`` stays open with 0.143 to 0.254 V (``signoff sim``
+       runs of commit cc6810c), and at slow a slow-mode edge on the 2 ns line
+       stays inside the band past the next ``din`` edge. ``line_overshoot``
+       and ``line_delay`` are met at tt, fast and slow_cold. The datasheet
+       tells you to drive a clock on a longer trace in the fast mode.
+   * - 4.2
+     - The fast-mode ``delay`` at slow was 3.12 ns against the 3.0 ns budget,
+       after a change that did four things at once.
+     - medium
+     - Measure each share, give the slow-mode blocks their own input buffers,
+       take the mode switch out of the turn-on path.
+     - Shares measured (doc/failures.rst): ``slew_base`` on the buses 47%,
+       the doubled inverters 36%, the cut devices 18%, the third stack device
+       0.4% of the added fall delay. ``slew_base`` now takes its own bus copies
+       and each turn-on device a gate of its own. Row ``delay_budget``: 2.25,
+       2.84, 1.84 and 2.20 ns at tt, slow, fast and slow_cold (``signoff sim``
+       runs of ``data`` on commit cc6810c). Met. ``delay_shift`` 0.025 ns at
+       slow.
+   * - 4.3
+     - Base gates left undriven in the slow burst between the slow branches'
+       release and the turn-off, 0.45 V above VDDIO and 0.27 V below VSSD.
+     - low
+     - Drive every leg gate at every instant in both modes.
+     - A weak ramp device on the turn-off node of every driver holds each
+       gate, the bus copies release ``slew_base`` after the turn-off device
+       conducts, and the lightest leg's turn-off devices are sized for
+       3.5 LSB. Row ``gate_excursion`` over all twelve gates and both bursts:
+       0.134, 0.120, 0.150 and 0.143 V at tt, slow, fast and slow_cold (the
+       same runs). Met.
+   * - 4.4
+     - VDDIO-valid detector referred to VDD, its trip window and the wait in a
+       state with a replica on.
+     - high
+     - A later stage.
+     - Open: ``vddio_valid`` and ``vddio_ramp`` on ``signoff/pending``.
+   * - 4.5
+     - The IBIS converter's periodic stimulus drifts.
+     - medium
+     - A later stage, with single edges from a settled state.
+     - Open: the IBIS view is not built.
+   * - 4.6
+     - The assembled core on one substrate shorts VSSA to VSSD, and a DC row on a
+       capacitance-only extraction cannot fail.
+     - medium
+     - A later stage.
+     - Open: the comparator, divider and pre-driver are not drawn yet.

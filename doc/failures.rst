@@ -594,7 +594,8 @@ Now ``slew_base`` takes its own copies of the two buses from ``bbm``, the
 turn-on device of each leg driver takes its gate from a node of its own
 (``pmf``, ``nmf``) that the mode switch holds off in slow mode, so no device is
 in series with it, and ``dnb`` is pulled down by a 16 um pair. The ``data``
-testbench at slow gives a fast-mode ``delay`` of 2.84 ns.
+testbench at slow gives a fast-mode ``delay`` of 2.84 ns (``signoff sim`` run of
+commit cc6810c).
 
 Non-overlap lost when the turn-on got faster
 --------------------------------------------
@@ -609,7 +610,8 @@ of their load. Each hold capacitor now hangs from its node through a 10 kohm
 ramp, and ``powerup`` at slow_cold still gives ``powerup_conduction`` of
 0.87 uA. With 4.5 um per LSB in ``XNPM`` and ``XPNM`` and faster first stages,
 the block testbench gives gaps of 0.14 ns at fast and fall delays of 2.93 ns at
-slow (code 17), and the ``data`` testbench an ``overlap`` of 0.141 ns at fast.
+slow (code 17), and the ``data`` testbench an ``overlap`` of 0.134 ns at fast
+(``signoff sim`` run of commit cc6810c).
 
 Gate of the lightest leg kicked by its neighbours
 -------------------------------------------------
@@ -632,3 +634,22 @@ conducts. The bus copies that feed ``slew_base`` now release about 0.3 ns late
 (1 um pull-up and pull-down devices on the release edge), so the turn-off device
 holds the gate when the kick comes. The worst excursion of any gate in
 ``tb/blocks/slew.sp`` fell to 0.12 V at slow and 0.10 V at fast.
+
+A slow mode without a plateau lost its edge ratio
+-------------------------------------------------
+
+The binary legs were first ramped from the edge by one long weak device each,
+with no delayed step, so the conductance rose without a plateau. At fast the
+``data`` testbench then gave a ``slow_edge_ratio`` of 1.99 with 3 um channels,
+below the 2.0 that the row needs, and at slow the far end of the 2 ns line
+stayed inside the threshold band past the next ``din`` edge. A plain ramp runs
+about 2.5 times faster at fast than at slow, and the base leg alone already
+makes a slow-mode edge of about twice the fast-mode edge at fast, through its
+96 ohm into the pad and 10 pF, so any binary conductance before the pad reaches
+80% costs edge ratio. A code-weighted ramp mirrored into each binary leg and a
+clamp per binary leg did no better (doc/attempts, ``line_reversal_2`` and
+``_3``). The delayed step of ``slew_delay`` is back, now through the split
+turn-on gates of the binary drivers, with a weak ramp of 5 um channels beside it
+that starts each binary leg at the edge. ``slow_edge_ratio`` is 2.016 at fast
+and ``slow_swing`` 99.59% at slow (``signoff sim`` runs of commit cc6810c), and
+``line_reversal`` stays open.

@@ -50,22 +50,25 @@ Recalibration below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.992% (slow) |
+| pad swing at 50 MHz into 10 pF | at least 90% | 99.998% | 99.995% (slow) |
 | calibrated pull-up impedance | 42.5 to 57.5 ohm | 50.02 ohm | 49.15 ohm (fast) |
 | calibrated pull-down impedance | 42.5 to 57.5 ohm | 50.00 ohm | 50.26 ohm (slow), 49.10 ohm (fast) |
 | untrimmed impedance at code 16 (reported) | none | 50.02 and 50.00 ohm | 40.33 to 61.04 ohm |
 | codes, nominal and 10 mismatch samples at slow and at fast | 4 to 27 | 16 and 16 | 11 to 23 |
 | cycles from reset release to `done` | at most 40 | 18 | 18 |
 | code shift under ripple and bounce, both polarities | at most 1 LSB | 0 | 0 |
-| core-to-pad delay, worse edge | at most 4 ns | 2.45 ns | 3.12 ns (slow) |
-| duty cycle at 50 MHz | 45 to 55% | 50.81% | 51.02% (slow) |
-| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.029 ns |
-| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.026 uA | |
-| slow mode: edge over fast-mode edge | at least 2.0 | 2.51 | 2.052 (fast) |
-| slow mode: 20-80% edge | at most 4.0 ns | 2.79 ns | 3.56 ns (slow) |
-| slow mode: core-to-pad delay | at most 5.0 ns | 3.75 ns | 4.83 ns (slow) |
-| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.16%; 99.94% | 49.03% (fast); 99.23% (slow) |
-| base-gate gap, both modes and edges | at least 0.1 ns | 0.233 ns | 0.145 ns (fast) |
+| core-to-pad delay, worse edge (also `delay_budget`, at most 3.0 ns) | at most 4 ns | 2.25 ns | 2.84 ns (slow) |
+| duty cycle at 50 MHz | 45 to 55% | 50.65% | 50.91% (slow_cold) |
+| extracted against schematic delay (`shift`, slow only) | at most 0.4 ns | | 0.025 ns |
+| idle VDDIO current, pad low and high (tt only) | at most 1 uA | 0.027 uA | |
+| slow mode: edge over fast-mode edge | at least 2.0 | 2.40 | 2.016 (fast) |
+| slow mode: 20-80% edge | at most 4.0 ns | 2.74 ns | 3.46 ns (slow) |
+| slow mode: core-to-pad delay | at most 5.0 ns | 3.67 ns | 4.76 ns (slow) |
+| slow mode: duty cycle and swing | 45 to 55%; at least 90% | 49.07%; 99.96% | 49.07% (tt); 99.59% (slow) |
+| base-gate gap, both modes and edges | at least 0.1 ns | 0.214 ns | 0.134 ns (fast) |
+| leg-gate excursion beyond the rails, both modes (`gate_excursion`) | at most 0.2 V | 0.134 V | 0.150 V (fast) |
+| far end of 50 ohm lines, slow mode: turn-back in the band (`line_reversal`) | at most 0.05 V | 0.160 V | 0.254 V (slow_cold), none at slow, unmet |
+| far end of 50 ohm lines: overshoot; delay on the 1 ns line, fast mode (`line_overshoot`, `line_delay`) | at most 0.3 V; at most 4.5 ns | 0.192 V; 3.19 ns | 0.241 V (fast); 3.77 ns (slow) |
 | model codes against one transistor calibration | at most 1 LSB | 0 | 0 |
 | model comparator input against the transistors', ten strobes | at most 2 mV | 0.087 mV | 0.346 mV (slow) |
 | drift from -40 to 85 C after calibration at 27 C (model, stretch) | at most 12% | 7.36% | 7.54% (slow) |
@@ -76,7 +79,7 @@ Recalibration below.
 | `por` thresholds, rising and falling VDD | 1.15 to 1.35 V | | 1.180 to 1.290 V |
 | VDDIO current with VDD absent (`powerup`) | at most 1 uA | 0.006 uA | 0.018 uA (slow) |
 | pad current before `done` (`powerup`) | at most 1 uA | 1.36 uA | 1.26 to 1.72 uA, unmet |
-| pad current less the pad net's C dV/dt, 100 ns windows (`powerup`) | at most 1 uA | 0.654 uA | 0.844 uA (slow_cold) |
+| pad current less the pad net's C dV/dt, 100 ns windows (`powerup`) | at most 1 uA | 0.703 uA | 0.871 uA (slow_cold) |
 | legs off after VDD falls through 1.0 V while driving (`powerup`) | at most 1000 ns | 345 ns | 649 ns (slow) |
 | lowest `off` over VDDIO on a VDDIO ramp with VDD absent (`por_ramp`) | at least 0.9 | | 0.931 (fast) |
 | missing-clock timeout, clock stopped low and high (`clock_monitor`) | 0.5 to 5 us | | 1.02 us (fast) to 2.50 us |
