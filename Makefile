@@ -67,7 +67,7 @@ sweep: all
 
 # Run the datasheet testbenches outside CI, two at a time, then draw its curves
 DATASHEET_RUNS := iv:tt iv:slow iv:fast data:tt data:slow data:fast cal:tt cal:slow cal_current:fast \
-                  untrimmed:tt untrimmed:slow untrimmed:fast untrimmed:slow_cold line:tt line:fast
+                  untrimmed:tt untrimmed:slow untrimmed:fast untrimmed:slow_cold line:tt line:slow_cold
 
 datasheet: all
 	mkdir -p build/datasheet

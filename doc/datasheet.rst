@@ -236,10 +236,11 @@ than a few cm in the fast mode, which turns back by nothing on any of the lines.
 .. figure:: line.png
    :width: 100%
 
-   Far end of a 1 ns 50 ohm line with 10 pF, in both modes, at tt and at fast
-   (codes from the model's search at each corner, extracted legs, other blocks
-   schematic). Runs: ``signoff sim tb/datasheet.toml line --corner C --samples 0
-   --out build/datasheet/line_C`` for C = tt, fast, drawn by
+   Far end of a 1 ns 50 ohm line with 10 pF, in both modes, at tt and at
+   slow_cold, the corner of the largest turn-back (codes from the model's search
+   at each corner, extracted legs, other blocks schematic). Runs of commit
+   cc6810c: ``signoff sim tb/datasheet.toml line --corner C --samples 0 --out
+   build/datasheet/line_C`` for C = tt, slow_cold, drawn by
    ``scripts/plot_line.py``.
 
 .. list-table::

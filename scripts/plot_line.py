@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zqpad.waveform import WaveformError, crossings, read  # noqa: E402
 
-CORNERS = ("tt", "fast")
+CORNERS = ("tt", "slow_cold")
 MODES = [("fast", "tab:green"), ("slow", "tab:purple")]
 RUN = "build/datasheet/line_{corner}/spec/line/{corner}/line_1ns.txt"
 COMMAND = "signoff sim tb/datasheet.toml line --corner C --samples 0 --out build/datasheet/line_C"
