@@ -816,11 +816,14 @@ Results
 -------
 
 Figures from ``signoff run signoff/zq_driver.toml`` in the CI run of commit
-889f3ad (``.ci/run`` on a clean clone with an empty HOME), with the legs
-extracted and every other block from its schematic, unless marked model. That
-run ended SIGNOFF OPEN. Every row of the specification was met, and all six
-planted faults were caught. Of the project's rows only ``powerup_pad`` is
-open, recorded as out of reach (see Open rows). The legs' own sign-off ended
+4636cf1 (``.ci/run`` on a clean clone with an empty HOME), with the legs
+extracted and every other block from its schematic, unless marked model. The tt
+figures of the data path and line rows come from the ``signoff sim`` runs of
+commit cc6810c, whose circuits are those of 4636cf1 and whose worst figures the
+CI run repeated exactly. That run ended SIGNOFF OPEN. Every row of the
+specification was met, and all six planted faults were caught. Of the
+project's rows ``powerup_pad`` and ``line_reversal`` are open, each recorded as
+out of reach (see Open rows). The legs' own sign-off ended
 SIGNOFF PASS. The pad waveform, I-V, sequence and current-density figures above
 come from the separate ``signoff sim`` runs of ``make datasheet``.
 
@@ -1024,7 +1027,9 @@ These rows are unmet or not built in this release. Each stands in
        calibration there.
    * - ``ci_time``
      - open
-     - aims of 30 min and 12,000 CPU-s. A clean clone of commit 889f3ad, with
+     - aims of 30 min and 12,000 CPU-s. A clean clone of commit 4636cf1, with
+       the ``line`` testbench, took 29 min 31 s and 12,468 CPU-s on an 8-core
+       AMD EPYC machine where one calibration took 169 s of CPU. A clean clone of commit 889f3ad, with
        the ``recal`` testbench, took 71 min 55 s and 30,981 CPU-s on an 8-core
        AMD EPYC machine where one calibration took 293 s of CPU. A clean clone
        of commit cea4cca took 81 min 19 s and 35,553 CPU-s on a machine of the

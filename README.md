@@ -35,18 +35,20 @@ the two.
 ## Results
 
 Figures from `signoff run signoff/zq_driver.toml` in the CI run of
-2026-12-25 at 18:43 (`.ci/run` on a clean clone of commit 889f3ad with an
+2026-12-26 at 02:57 (`.ci/run` on a clean clone of commit 4636cf1 with an
 empty HOME), the run that `make test` makes. The drawn legs are simulated
 extracted (capacitance only) and every other block from its schematic;
 signoff's own row lines call such a run "schematic". The model rows are model
 figures with parameters from block simulations of the same run. The typical
-corner is beside the worst of the four corners (tt, slow, fast, slow_cold).
-That run ended SIGNOFF OPEN. Every row of the specification and every row of
-the project but one was met. `powerup_pad` stayed unmet and is recorded as out
-of reach with four attempts under `doc/attempts/`, and it stands on
-`signoff/pending`. All 6 planted faults were caught. `signoff run
-signoff/legs.toml` ended SIGNOFF PASS. The rows of the recalibration are under
-Recalibration below.
+corner is beside the worst of the four corners (tt, slow, fast, slow_cold),
+and the tt figures of the data path and line rows come from the `signoff sim`
+runs of commit cc6810c, whose circuits are those of 4636cf1 and whose worst
+figures the CI run repeated exactly. That run ended SIGNOFF OPEN, with 68 of
+70 items met. Every row of the specification was met. `powerup_pad` and
+`line_reversal` stayed unmet, are recorded as out of reach with their attempts
+under `doc/attempts/`, and stand on `signoff/pending`. All 6 planted faults
+were caught. `signoff run signoff/legs.toml` ended SIGNOFF PASS. The rows of
+the recalibration are under Recalibration below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -109,8 +111,9 @@ so the kit's models are loaded exactly as in sign-off. It runs one quiet
 calibration with the extracted legs and prints the `cal` figures (both codes,
 both impedances, `done` cycles and `cal_err`) with the rows that they judge at
 tt. On an 8-core AMD EPYC machine (`nproc` 8), alone, it took 2 min 18 s of
-wall time and 136 s of CPU in one session and 4 min 34 s and 275 s in another
-(see Run time). `make test` is what CI runs (`.ci/run`, which
+wall time and 136 s of CPU in one session, 4 min 34 s and 275 s in another,
+and 2 min 48 s and 169 s in the session of the CI run under Results (see Run
+time). `make test` is what CI runs (`.ci/run`, which
 installs what it needs first).
 
 ## Tools
@@ -268,6 +271,9 @@ same run differs by about 2.4 times between machines of one kind.
 
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
+| CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 4636cf1 with an empty HOME), with the `line` testbench and the gate excursion | 8-core AMD EPYC (`nproc` 8), session D | 29 min 31 s | 12,468 s | 1.06 GB |
+| one calibration at tt with the extracted legs (`make sim`), alone, in that clone after the CI run | the same, session D | 2 min 48 s | 169 s | |
+| the same on commit 4eae82a, before the changes of session D | the same, session D | 3 min 0 s | 181 s | |
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 889f3ad with an empty HOME), with the `recal` testbench | 8-core AMD EPYC (`nproc` 8), session C | 71 min 55 s | 30,981 s | 1.0 GB |
 | CI, the same on commit 2a17c98 (documents and pending text changed), started 1 h 18 min later; every signoff figure identical | the same, session C | 70 min 12 s | 29,885 s | 1.0 GB |
 | one calibration at tt with the extracted legs (`make sim`), alone, commit ec9c5c6 with the recalibration ports | the same, session C | 4 min 54 s | 293 s | |
