@@ -272,6 +272,7 @@ same run differs by about 2.4 times between machines of one kind.
 | Run | Machine | Wall time | CPU time | Memory |
 |---|---|---|---|---|
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 4636cf1 with an empty HOME), with the `line` testbench and the gate excursion | 8-core AMD EPYC (`nproc` 8), session D | 29 min 31 s | 12,468 s | 1.06 GB |
+| CI, the same on commit 153cdbd (documents and pending text changed), started 40 min later; every signoff figure identical | the same, session D | 30 min 3 s | 12,859 s | 1.06 GB |
 | one calibration at tt with the extracted legs (`make sim`), alone, in that clone after the CI run | the same, session D | 2 min 48 s | 169 s | |
 | the same on commit 4eae82a, before the changes of session D | the same, session D | 3 min 0 s | 181 s | |
 | CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 889f3ad with an empty HOME), with the `recal` testbench | 8-core AMD EPYC (`nproc` 8), session C | 71 min 55 s | 30,981 s | 1.0 GB |
